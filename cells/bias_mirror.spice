@@ -14,7 +14,7 @@ xcc ib vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF
 * vb1, 125/64 of I_B into the 1/32 copy of M1
 xp1 p1 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=0.5 nf=16 ad=9.63 as=9.63 pd=71.3 ps=71.3  $ 3.9 um fingers give the odd ratio
 xp1c vb1 vcp p1 vdd sky130_fd_pr__pfet_01v8 w=62.5 l=0.5 nf=16 ad=9.63 as=9.63 pd=71.3 ps=71.3
-xn1 vb1 vb1 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=4 ad=2.72 as=2.72 pd=20.2 ps=20.2  $ 1/32 of M1, 140 uA
+xn1 vb1 vb1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=8 ad=4.64 as=4.64 pd=38.3 ps=38.3  $ 1/32 of M1, 140 uA
 
 * vb2, 7/4 of I_B into the 1/16 copy of M3
 xp2 p2 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=14 ad=8.7 as=8.7 pd=64.3 ps=64.3

@@ -1,0 +1,33 @@
+# Heron-wideband
+
+PYTHON ?= python3
+BUILD := build
+COSIM := $(BUILD)/cosim/heron_cal
+
+.PHONY: all cosim test calibration rf signoff zopt clean
+
+all: cosim
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/heron_cal.sv rtl/heron_cal_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ rtl/heron_cal_cosim.sv rtl/heron_cal.sv
+
+test: cosim
+	$(PYTHON) -m pytest -q tests
+
+calibration: cosim
+	signoff sim signoff/heron.toml calibration --corner tt
+
+rf:
+	signoff sim signoff/heron.toml rf --corner tt
+
+signoff: cosim
+	signoff run signoff/heron.toml
+
+zopt:
+	$(PYTHON) design/zopt.py
+
+clean:
+	rm -rf $(BUILD)

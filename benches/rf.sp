@@ -1,0 +1,102 @@
+Heron rf bench: replica search for the code, then gain, noise figure and S-parameters
+
+.param code4=1 code3=0 code2=0 code1=0 code0=0 searching=1
+
+* Supply and references
+vdd vdd 0 {vdd}
+iref 0 iref 100u
+rshunt iref 0 1meg
+vreference vref_source 0 1.2
+rreference vref_source vref 1k
+
+* Code and control at static CMOS levels
+vcode4 code4 0 {code4*vdd}
+vcode3 code3 0 {code3*vdd}
+vcode2 code2 0 {code2*vdd}
+vcode1 code1 0 {code1*vdd}
+vcode0 code0 0 {code0*vdd}
+vcalon cal_on 0 {searching*vdd}
+vstrobe cmp_clk 0 0
+
+* Amplifier for .ac and .noise: noiseless 50 ohm source, only the mixer gates on rf_out
+vsource emf 0 dc 0 ac 1
+rsource emf rf_in 50 noisy=0
+xdut rf_in rf_out iref vref code4 code3 code2 code1 code0 cmp_clk cal_on cmp_out vdd 0 heron_lna
+xload rf_out 0 mixer_load
+
+* Second copy for .sp, with DC blocks at both ports so that no port loads the bias
+iref2 0 iref2 100u
+rshunt2 iref2 0 1meg
+rreference2 vref_source vref2 1k
+vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
+cblock1 port1 sp_in 10u
+xsp sp_in sp_out iref2 vref2 code4 code3 code2 code1 code0 cmp_clk cal_on cmp_out2 vdd 0 heron_lna
+xload2 sp_out 0 mixer_load
+cblock2 sp_out port2 10u
+vport2 port2 0 dc 0 ac 0 portnum 2 z0 50
+
+.include cells/heron_lna.spice
+.include cells/heron_core.spice
+.options sparse
+
+.control
+* Replica search, the comparator's decision taken from the operating point
+let code = 0
+let weight = 16
+while weight > 0.5
+  let trial = code + weight
+  let bit4 = floor(trial/16)
+  let bit3 = floor(trial/8) - 2*floor(trial/16)
+  let bit2 = floor(trial/4) - 2*floor(trial/8)
+  let bit1 = floor(trial/2) - 2*floor(trial/4)
+  let bit0 = trial - 2*floor(trial/2)
+  alterparam code4 = $&bit4
+  alterparam code3 = $&bit3
+  alterparam code2 = $&bit2
+  alterparam code1 = $&bit1
+  alterparam code0 = $&bit0
+  reset
+  op
+  if v(xdut.inp) < v(xdut.inn)
+    let code = trial
+  end
+  let weight = weight/2
+end
+echo "code = $&code"
+
+* Calibrated code, replica off
+let bit4 = floor(code/16)
+let bit3 = floor(code/8) - 2*floor(code/16)
+let bit2 = floor(code/4) - 2*floor(code/8)
+let bit1 = floor(code/2) - 2*floor(code/4)
+let bit0 = code - 2*floor(code/2)
+alterparam code4 = $&bit4
+alterparam code3 = $&bit3
+alterparam code2 = $&bit2
+alterparam code1 = $&bit1
+alterparam code0 = $&bit0
+alterparam searching = 0
+reset
+op
+let rf_out_dc = v(rf_out)
+let follower_ma = 1000*@m.xdut.xfollower.xm5.msky130_fd_pr__nfet_01v8[id]
+let sp_out_dc = v(sp_out)
+let sp_follower_ma = 1000*@m.xsp.xfollower.xm5.msky130_fd_pr__nfet_01v8[id]
+let supply_ma = -1000*i(vdd)/2
+echo "rf_out_dc = $&rf_out_dc"
+echo "follower_ma = $&follower_ma"
+echo "sp_out_dc = $&sp_out_dc"
+echo "sp_follower_ma = $&sp_follower_ma"
+echo "supply_ma = $&supply_ma"
+
+ac lin 171 0.8e9 2.5e9
+wrdata ac.txt v(rf_out)
+
+noise v(rf_out) vsource lin 171 0.8e9 2.5e9
+setplot noise1
+wrdata noise.txt inoise_spectrum
+
+sp dec 40 10e6 20e9
+wrdata sp.txt S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end

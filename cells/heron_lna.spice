@@ -1,0 +1,24 @@
+* Heron top level
+.subckt heron_lna rf_in rf_out iref vref code4 code3 code2 code1 code0 cmp_clk cal_on cmp_out vdd vss
+
+* Signal path
+xnetwork rf_in g1 vss input_network
+xcore g1 s1 d2 pk ib ihalf vbsf isf irep vdd vss heron_core
+xls s1 vss coil l=0.9n
+xlpk pk d2 coil l=2.8n
+xfollower d2 rf_out vbsf isf vdd vss source_follower
+
+* Bias and calibration sense
+xdac iref code4_buf code3_buf code2_buf code1_buf code0_buf ib ihalf vdd vss bias_dac
+xreplica irep vref cal_on_buf inp inn vdd vss cal_replica
+xcomparator inp inn cmp_clk_buf cmp_out vdd vss strongarm
+
+* Logic inputs
+xbuf4 code4 code4_buf vdd vss logic_buffer
+xbuf3 code3 code3_buf vdd vss logic_buffer
+xbuf2 code2 code2_buf vdd vss logic_buffer
+xbuf1 code1 code1_buf vdd vss logic_buffer
+xbuf0 code0 code0_buf vdd vss logic_buffer
+xbufclk cmp_clk cmp_clk_buf vdd vss logic_buffer
+xbufon cal_on cal_on_buf vdd vss logic_buffer
+.ends heron_lna
