@@ -93,7 +93,7 @@ ac lin 171 0.8e9 2.5e9
 wrdata ac.txt v(rf_out)
 
 noise v(rf_out) vsource lin 171 0.8e9 2.5e9
-setplot noise1
+setplot previous
 wrdata noise.txt inoise_spectrum
 
 sp dec 40 10e6 20e9

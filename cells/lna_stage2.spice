@@ -9,17 +9,10 @@ xr3 vb2 g3 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ 21 kohm, keeps its noise
 xm3 n3 g3 vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32 ad=19.1 as=19.1 pd=142 ps=142  $ 2.0 mA, 16 times the vb2 diode
 xm4 d2 vdd n3 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.86 as=9.86 pd=72.9 ps=72.9  $ half of M3 to keep d2 light
 
-* load R2, ten in parallel
-xr2a vdd pk vss sky130_fd_pr__res_high_po w=5.73 l=1  $ 129 ohm each, 13 ohm together, mostly contact
+* load R2, four in parallel
+xr2a vdd pk vss sky130_fd_pr__res_high_po w=5.73 l=1  $ 129 ohm each, 32 ohm together, mostly contact
 xr2b vdd pk vss sky130_fd_pr__res_high_po w=5.73 l=1
 xr2c vdd pk vss sky130_fd_pr__res_high_po w=5.73 l=1
-xr2d vdd pk vss sky130_fd_pr__res_high_po w=5.73 l=1
-xr2e vdd pk vss sky130_fd_pr__res_high_po w=5.73 l=1
-xr2f vdd pk vss sky130_fd_pr__res_high_po w=5.73 l=1
-xr2g vdd pk vss sky130_fd_pr__res_high_po w=5.73 l=1
-xr2h vdd pk vss sky130_fd_pr__res_high_po w=5.73 l=1
-xr2i vdd pk vss sky130_fd_pr__res_high_po w=5.73 l=1
-xr2j vdd pk vss sky130_fd_pr__res_high_po w=5.73 l=1
 
 cw_g3 g3 vss 10f  $ wire estimate
 cw_n3 n3 vss 15f  $ wire estimate

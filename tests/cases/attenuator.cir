@@ -16,7 +16,7 @@ rshunt2 out 0 150.476 dtemp=PAD_DTEMP
 ac lin 5 0.8e9 2.5e9
 wrdata ac.txt v(out)
 noise v(out) vsource lin 5 0.8e9 2.5e9
-setplot noise1
+setplot previous
 wrdata noise.txt inoise_spectrum
 .endc
 .end

@@ -6,7 +6,7 @@ rsource emf out 50
 rload out 0 50 noisy=0
 .control
 noise v(out) vsource lin 5 0.8e9 2.5e9
-setplot noise1
+setplot previous
 wrdata noise.txt inoise_spectrum
 .endc
 .end
