@@ -4,7 +4,7 @@ Heron calibration bench: whole circuit in transient with the SAR logic in d_cosi
 * there; enable then starts the search, and the second burst measures the calibrated gain
 * after the gate biases have settled. Supply power is averaged between them, with no tone.
 .param tone=10m tone_hz=1.6e9
-.param first_on=700n enable_at=740n power_from=1750n power_to=1890n second_on=1900n burst=30n
+.param first_on=700n enable_at=740n second_on=1900n burst=30n
 
 * Supply and references
 vdd vdd 0 {vdd}
@@ -50,12 +50,13 @@ xload rf_out 0 mixer_load
 .include cells/heron_lna.spice
 .include cells/heron_core.spice
 
-.meas tran supply_a avg i(vdd) from={power_from} to={power_to}
 
 .control
-* Runs 35 ns past the second burst
+* Power from 1750 to 1890 ns, after the search and before the second burst
 tran 20p 1935n 0 1n
-let power_mw = -1000*supply_a*v(vdd)[0]
+meas tran supply_a avg i(vdd) from=1750n to=1890n
+let supply_v = v(vdd)
+let power_mw = -1000*supply_a*supply_v[0]
 echo "power_mw = $&power_mw"
 wrdata tran.txt v(emf) v(rf_out) v(clock) v(enable) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
