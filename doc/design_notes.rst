@@ -1,0 +1,90 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and the fix. Figures come
+from schematic simulation unless an entry says otherwise.
+
+Input network and stage 1
+-------------------------
+
+S11 of -2.5 dB across the band
+   Cause: with M1 at 480 um and Ls at 0.6 nH the product gm Ls was too small to match 0.8 to
+   2.5 GHz within the Bode-Fano limit. Fix: M1 doubled to 960 um (4.5 mA, 4.7 uA/um) and Ls raised
+   to 0.9 nH. This costs stage-1 gain at the top of the band, which stage 2 now makes up.
+
+Gain slow to settle after a code change
+   Cause: the 40 kohm gate-bias resistor of M1 and the 11.1 pF coupling capacitor of the input
+   network form a 0.44 us time constant, so the gain after calibration kept moving for 2 us.
+   Fix: 10 kohm (0.11 us). The noise penalty was checked with the Zopt extraction (NFmin at 0.8 GHz
+   rose from 0.46 to 0.58 dB, with no change at 2.5 GHz).
+
+Stage 2, follower and bias mirrors
+----------------------------------
+
+Gain 10.6 dB at 0.8 GHz
+   Cause: R2 of 13 ohm made stage 2 almost purely inductive, so it tilted the response by 8 dB
+   while stage 1 falls by only 6 dB across the band. Fix: R2 of 32 ohm (four strips) and Lpk of
+   5 nH, which resonates with the follower input near the top of the band. The rf bench at tt then
+   gives 18.9 to 19.7 dB.
+
+R2 twice its intended value
+   Cause: a res_high_po strip of 5.73 um by 1 um measures 129 ohm, mostly contact resistance.
+   Fix: strips in parallel, sized by simulation rather than by sheet resistance.
+
+``ib`` too low for the DAC cascodes
+   Cause: pfet_01v8 needs about 1.0 to 1.3 V of Vsg at ss_cold, so a plain pfet diode puts ``ib`` near
+   0.6 V at 1.62 V. Fix: the diode is closed through an nfet source follower, which lifts ``ib`` to
+   1.13 V at ss_cold. This adds a local feedback loop with a 5 pF dominant pole, which still needs
+   its own stability check.
+
+Follower current 15 % low
+   Cause: DIBL in an L = 0.15 um sink mirror. Fix: L = 0.25 um for the sink and its diode (26:1).
+
+Follower noise from its bias
+   Cause: the sink gate carried the mirror and diode noise, 300 ohm input-referred. Fix: a 20 kohm
+   and 2 pF filter at the sink gate.
+
+Bias DAC, replica and comparator
+--------------------------------
+
+DNL of 0.2 LSB at the process corners
+   Cause: the kit's ss and ff corners scale a multi-finger device by its total width, so nf = 16
+   did not give 16 units. Fix: every DAC unit is a repeated instance, typed out by
+   ``cells/bias_dac.py``.
+
+Comparator repeating its last decision
+   Cause: the NAND latch loaded the two StrongARM outputs differently depending on its state, so
+   inputs under about 5 mV gave the previous answer. Fix: two equal inverters on each side between
+   the latch and the NAND gates.
+
+Replica with no balance at the slow corners
+   Cause: pfet_01v8 has about 1.0 V of threshold, so pfet diode loads leave the replica drains near
+   0.6 V at ss and 1.62 V, and the copies into a 1.0 V sense node run with less Vsd than their
+   diodes. The first cut never balanced at ss_hot or ss_cold, and the search ran to code 31.
+
+Simulation
+----------
+
+Code 0 at the start of the calibration transient
+   Cause: the d_cosim outputs are low until the logic's first event, so the operating point is
+   taken at code 0 and the code reaches 16 only after reset has propagated. Fix: the first tone
+   burst starts at 700 ns, after the biases have settled at code 16.
+
+Transient run twice in batch mode
+   Cause: a ``.tran`` card together with ``run`` in the control block makes ngspice run the
+   transient twice, and Icarus refuses to restart the compiled logic. Fix: the transient is started
+   only from the control block.
+
+Noise spectrum not found
+   Cause: after ``noise`` the current plot holds the integrated noise. Fix: ``setplot previous``
+   before reading ``inoise_spectrum``.
+
+Source resistor at the wrong noise temperature
+   Cause: ngspice-45 takes the noise of a resistor written with ``temp=16.85`` at 290 + 27 K (a
+   noise ratio of 1.093 was measured), while ``dtemp`` works. Fix: noise figure from a noiseless
+   source resistor, with 4 k 290 K R added in ``heron.rf``. The tests hold the attenuator at 290 K
+   with ``dtemp`` at 27, 85 and -40 C.
+
+Coil subcircuit listed twice
+   Cause: the coil cell is emitted once for each block that uses it, and a ``.param`` inside the
+   second copy stopped ngspice. Fix: the coil computes w0 inline and holds no ``.param``.

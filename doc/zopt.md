@@ -8,11 +8,14 @@ The chart shows Gamma_opt (red), the network's Gamma_s (blue) and the conjugate 
 
 ## Results at tt
 
+From the table above (model of the schematic, tt, 27 C), with the 10 kohm gate-bias resistor of `lna_stage1`.
+
+
 | f (GHz) | NFmin (dB) | Zopt (ohm) | Zs (ohm) | penalty of the distance (dB) | NF, network and stage 1 (dB) |
 |---|---|---|---|---|---|
-| 0.8 | 0.46 | 55 + j148 | 42 + j46 | 0.78 | 3.01 |
-| 1.6 | 0.97 | 30 + j74 | 57 + j44 | 0.31 | 1.91 |
-| 2.5 | 1.84 | 26 + j47 | 58 + j65 | 0.45 | 3.06 |
+| 0.8 | 0.58 | 65 + j137 | 42 + j46 | 0.70 | 3.04 |
+| 1.6 | 1.03 | 32 + j73 | 57 + j44 | 0.28 | 1.94 |
+| 2.5 | 1.87 | 26 + j47 | 58 + j65 | 0.45 | 3.09 |
 
 Xopt falls roughly as 1/f, so it behaves like a negative capacitance of about -0.7 pF, which no lossless network without resonances can follow.
 The series tank in `input_network` resonates at 450 MHz, and above that it looks like a capacitance that grows with frequency, so the reactance at g1 drops faster than a fixed capacitor would allow.
