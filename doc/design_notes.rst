@@ -1,8 +1,44 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Figures come
+The noise match of the input comes first. Every later entry is a failure met while building the first
+cut, with its cause and the fix. Figures come
 from schematic simulation unless an entry says otherwise.
+
+Noise match of the input
+------------------------
+
+``python3 design/zopt.py`` (``make zopt``) extracts Fmin, Rn, Gn and Zopt of M1, with Ls, the
+cascode and the stage-2 load, from .noise runs at nine source impedances a frequency, and compares
+Zopt with the source impedance that ``input_network`` presents to the gate. The remaining distance
+costs the following noise figure over NFmin (schematic model at tt, 27 C, from ``doc/zopt_table.csv``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - NFmin
+     - Zopt
+     - Zs of the network
+     - Penalty
+   * - 0.8 GHz
+     - 0.58 dB
+     - 65 + j137 ohm
+     - 42 + j46 ohm
+     - 0.70 dB
+   * - 1.6 GHz
+     - 1.03 dB
+     - 32 + j73 ohm
+     - 57 + j44 ohm
+     - 0.28 dB
+   * - 2.5 GHz
+     - 1.87 dB
+     - 26 + j47 ohm
+     - 58 + j65 ohm
+     - 0.45 dB
+
+The network trades part of the noise match at 0.8 GHz for S11, which the same input must hold under
+-7 dB across the band.
 
 Input network and stage 1
 -------------------------
