@@ -37,9 +37,13 @@ xrht vgh vch vss sky130_fd_pr__res_high_po w=0.35 l=86  $ 90 kohm
 xrhb vch vss vss sky130_fd_pr__res_high_po w=0.35 l=29  $ 30 kohm
 xcch ihalf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF
 
-* irep, 4 I_half part
+* irep, less 4 I_half
+* The search keeps a bit while the replica's gm is below target, so the replica must run half an
+* LSB below the stages for the final code to round rather than fall one LSB short.
 xp5 p5 vgh vdd vdd sky130_fd_pr__pfet_01v8 w=11.2 l=0.5 nf=4 ad=2.03 as=2.03 pd=15.4 ps=15.4  $ 4 times xpha
-xp5c irep vch p5 vdd sky130_fd_pr__pfet_01v8 w=11.2 l=0.5 nf=4 ad=2.03 as=2.03 pd=15.4 ps=15.4
+xp5c nh vch p5 vdd sky130_fd_pr__pfet_01v8 w=11.2 l=0.5 nf=4 ad=2.03 as=2.03 pd=15.4 ps=15.4
+xnh nh nh vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 6.25 uA
+xnhc irep nh vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * isf, 12 I_half. No cascode because the replica gate sits within 0.2 V of vdd at ss.
 xp6 isf vgh vdd vdd sky130_fd_pr__pfet_01v8 w=33.6 l=0.5 nf=12 ad=5.28 as=5.28 pd=40.2 ps=40.2  $ 12 times xpha, 18.75 uA
@@ -52,4 +56,5 @@ cw_vch vch vss 10f  $ wire estimate
 cw_vb1 vb1 vss 20f  $ wire estimate
 cw_vb2 vb2 vss 20f  $ wire estimate
 cw_vbsf vbsf vss 20f $ wire estimate
+cw_nh nh vss 5f  $ wire estimate
 .ends bias_mirror

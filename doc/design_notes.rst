@@ -1,9 +1,9 @@
 Design notes
 ============
 
-The noise match of the input comes first. Every later entry is a failure met while building the first
-cut, with its cause and the fix. Figures come
-from schematic simulation unless an entry says otherwise.
+The noise match of the input comes first. Every later entry is a failure met while building the
+first cut, with its cause and the fix. Figures come from schematic simulation unless an entry says
+otherwise.
 
 Noise match of the input
 ------------------------
