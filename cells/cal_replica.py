@@ -12,8 +12,8 @@ def mos(name, d, g, s, b, model, w, l, nf):
     return (f"{name} {d} {g} {s} {b} sky130_fd_pr__{model} w={f(w)} l={f(l)} nf={nf} "
             f"ad={f(ad)} as={f(as_)} pd={f(pd)} ps={f(ps)}")
 
-cfg = dict(tail_units=9, diode_units=2, load_units=32, copy_units=8, nmir_units=4,
-           rs_strips=8, rs_len=38.0, tail_width=80, middle_units=2)
+cfg = dict(tail_units=13, diode_units=2, load_units=32, copy_units=8, nmir_units=4,
+           rs_strips=8, rs_len=28.5, tail_width=120, middle_units=2)
 TW = cfg['tail_width']
 L = []
 a = L.append
@@ -21,12 +21,12 @@ a("* Calibration replica, gm R sense of the input device")
 a("* Typed out by cells/cal_replica.py; edit the script, not this file.")
 a(".subckt cal_replica irep vref cal_on inp inn vdd vss")
 a("")
-a("* irep diode and tail, 4.5x irep (1.32 mA at I_B0)")
+a("* irep diode and tail, 6.5x irep (1.84 mA at I_B0)")
 a("* cal_on opens the source switches under the diode and the tail. A pass switch in series with")
 a("* irep cannot be used because the diode sits near 0.8 V and a 1.62 V gate leaves the switch off")
 a("* at ss_cold. Every current unit has its own switch unit, so the drops match.")
 for i in range(cfg['diode_units']):
-    a(mos(f"xmd_{i}", "irep", "irep", "sd", "vss", "nfet_01v8", TW, 1, 8) + ("  $ 2 units against 9 in the tail" if i == 0 else ""))
+    a(mos(f"xmd_{i}", "irep", "irep", "sd", "vss", "nfet_01v8", TW, 1, 8) + ("  $ 2 units against 13 in the tail" if i == 0 else ""))
 for i in range(cfg['diode_units']):
     a(mos(f"xsd_{i}", "sd", "cal_on", "vss", "vss", "nfet_01v8", 20, 0.15, 4) + ("  $ about 5 mV at 150 uA a unit" if i == 0 else ""))
 for i in range(cfg['tail_units']):
@@ -34,7 +34,7 @@ for i in range(cfg['tail_units']):
 for i in range(cfg['tail_units']):
     a(mos(f"xst_{i}", "st", "cal_on", "vss", "vss", "nfet_01v8", 20, 0.15, 4))
 a("")
-a("* replica halves, 140 um each in M1's 5 um fingers at 4.7 uA/um, ABBA ABBA")
+a("* replica halves, 140 um each in M1's 5 um fingers at 6.6 uA/um, ABBA ABBA")
 for i, h in enumerate("ABBAABBA"):
     n = "1" if h == "A" else "2"
     a(mos(f"xh{n}_{i}", f"dp{n}", f"g{n}", "cs", "vss", "nfet_01v8", 35, 0.15, 7) + ("  $ 7 fingers of 5 um, a quarter of a half" if i == 0 else ""))
@@ -59,8 +59,8 @@ for i in range(cfg['nmir_units']):
     a(mos(f"xnc_{i}", "inp", "n1", "vss", "vss", "nfet_01v8", 10, 1, 2))
 a("")
 rs = 325 * cfg['rs_len'] / 5.73
-a("* sense resistor R_S, 17.5 kohm at tt in strips as wide as R1 and R2")
-a("* The loop balances where gm R_S of a half is near 163 in simulation, within 1.5 % over the corners.")
+a("* sense resistor R_S, 12.9 kohm at tt in strips as wide as R1 and R2")
+a("* At the balance gm R_S of a half stays within 2 % over the five corners.")
 nodes = ["inp"] + [f"rs{i}" for i in range(1, cfg['rs_strips'])] + ["vss"]
 for i in range(cfg['rs_strips']):
     a(f"xrs{i} {nodes[i]} {nodes[i+1]} vss sky130_fd_pr__res_high_po w=5.73 l={cfg['rs_len']:g}")

@@ -2,23 +2,27 @@
 * Typed out by cells/cal_replica.py; edit the script, not this file.
 .subckt cal_replica irep vref cal_on inp inn vdd vss
 
-* irep diode and tail, 4.5x irep (1.32 mA at I_B0)
+* irep diode and tail, 6.5x irep (1.84 mA at I_B0)
 * cal_on opens the source switches under the diode and the tail. A pass switch in series with
 * irep cannot be used because the diode sits near 0.8 V and a 1.62 V gate leaves the switch off
 * at ss_cold. Every current unit has its own switch unit, so the drops match.
-xmd_0 irep irep sd vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ 2 units against 9 in the tail
-xmd_1 irep irep sd vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xmd_0 irep irep sd vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9  $ 2 units against 13 in the tail
+xmd_1 irep irep sd vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
 xsd_0 sd cal_on vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ about 5 mV at 150 uA a unit
 xsd_1 sd cal_on vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmt_0 cs irep st vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xmt_1 cs irep st vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xmt_2 cs irep st vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xmt_3 cs irep st vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xmt_4 cs irep st vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xmt_5 cs irep st vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xmt_6 cs irep st vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xmt_7 cs irep st vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xmt_8 cs irep st vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xmt_0 cs irep st vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+xmt_1 cs irep st vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+xmt_2 cs irep st vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+xmt_3 cs irep st vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+xmt_4 cs irep st vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+xmt_5 cs irep st vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+xmt_6 cs irep st vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+xmt_7 cs irep st vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+xmt_8 cs irep st vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+xmt_9 cs irep st vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+xmt_10 cs irep st vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+xmt_11 cs irep st vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+xmt_12 cs irep st vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
 xst_0 st cal_on vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xst_1 st cal_on vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xst_2 st cal_on vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
@@ -28,8 +32,12 @@ xst_5 st cal_on vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 
 xst_6 st cal_on vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xst_7 st cal_on vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xst_8 st cal_on vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xst_9 st cal_on vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xst_10 st cal_on vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xst_11 st cal_on vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xst_12 st cal_on vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* replica halves, 140 um each in M1's 5 um fingers at 4.7 uA/um, ABBA ABBA
+* replica halves, 140 um each in M1's 5 um fingers at 6.6 uA/um, ABBA ABBA
 xh1_0 dp1 g1 cs vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32  $ 7 fingers of 5 um, a quarter of a half
 xh2_1 dp2 g2 cs vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
 xh2_2 dp2 g2 cs vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
@@ -135,16 +143,16 @@ xnc_1 inp n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.
 xnc_2 inp n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xnc_3 inp n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* sense resistor R_S, 17.5 kohm at tt in strips as wide as R1 and R2
-* The loop balances where gm R_S of a half is near 163 in simulation, within 1.5 % over the corners.
-xrs0 inp rs1 vss sky130_fd_pr__res_high_po w=5.73 l=38
-xrs1 rs1 rs2 vss sky130_fd_pr__res_high_po w=5.73 l=38
-xrs2 rs2 rs3 vss sky130_fd_pr__res_high_po w=5.73 l=38
-xrs3 rs3 rs4 vss sky130_fd_pr__res_high_po w=5.73 l=38
-xrs4 rs4 rs5 vss sky130_fd_pr__res_high_po w=5.73 l=38
-xrs5 rs5 rs6 vss sky130_fd_pr__res_high_po w=5.73 l=38
-xrs6 rs6 rs7 vss sky130_fd_pr__res_high_po w=5.73 l=38
-xrs7 rs7 vss vss sky130_fd_pr__res_high_po w=5.73 l=38
+* sense resistor R_S, 12.9 kohm at tt in strips as wide as R1 and R2
+* At the balance gm R_S of a half stays within 2 % over the five corners.
+xrs0 inp rs1 vss sky130_fd_pr__res_high_po w=5.73 l=28.5
+xrs1 rs1 rs2 vss sky130_fd_pr__res_high_po w=5.73 l=28.5
+xrs2 rs2 rs3 vss sky130_fd_pr__res_high_po w=5.73 l=28.5
+xrs3 rs3 rs4 vss sky130_fd_pr__res_high_po w=5.73 l=28.5
+xrs4 rs4 rs5 vss sky130_fd_pr__res_high_po w=5.73 l=28.5
+xrs5 rs5 rs6 vss sky130_fd_pr__res_high_po w=5.73 l=28.5
+xrs6 rs6 rs7 vss sky130_fd_pr__res_high_po w=5.73 l=28.5
+xrs7 rs7 vss vss sky130_fd_pr__res_high_po w=5.73 l=28.5
 
 * divider across vref, c = 20/29 at inn, a = 22/29 at g1, d = 0.5/29
 * g1 near 0.88 V splits the 0.45 V left under the loads at ss_cold between a half and the tail.

@@ -1,7 +1,7 @@
 * Inductively degenerated cascode, first gain stage
 .subckt lna_stage1 g1 s1 d1 vb1 vdd vss
 
-* Input device, 192 fingers of 5 um at 4.7 uA/um
+* Input device, 192 fingers of 5 um, 6.3 mA at 6.6 uA/um
 * Twice the first estimate of 480 um: the larger gm Ls product is what lets the input
 * network hold S11 under -7 dB across 0.8 to 2.5 GHz. The vb1 diode must be 30 um.
 xm1 mid g1 s1 vss sky130_fd_pr__nfet_01v8 w=960 l=0.15 nf=192 ad=139.2 as=140.7 pd=55.7 ps=66.3

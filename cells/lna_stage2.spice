@@ -6,7 +6,7 @@ xc3 d1 g3 sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, corner near 4 MHz with x
 xr3 vb2 g3 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ 21 kohm, keeps its noise off g3
 
 * gain pair
-xm3 n3 g3 vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32 ad=19.1 as=19.1 pd=142 ps=142  $ 2.0 mA, 16 times the vb2 diode
+xm3 n3 g3 vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32 ad=19.1 as=19.1 pd=142 ps=142  $ 1.2 mA, 16 times the vb2 diode
 xm4 d2 vdd n3 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.86 as=9.86 pd=72.9 ps=72.9  $ half of M3 to keep d2 light
 
 * load R2, four in parallel

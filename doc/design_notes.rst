@@ -94,9 +94,25 @@ Comparator repeating its last decision
    the latch and the NAND gates.
 
 Replica with no balance at the slow corners
-   Cause: pfet_01v8 has about 1.0 V of threshold, so pfet diode loads leave the replica drains near
-   0.6 V at ss and 1.62 V, and the copies into a 1.0 V sense node run with less Vsd than their
-   diodes. The first cut never balanced at ss_hot or ss_cold, and the search ran to code 31.
+   Cause: pfet_01v8 needs about 1.15 V of Vsg at ss_cold even at L = 1 um, so pfet diode loads
+   leave only 0.45 V at 1.62 V for a replica half and its tail together. The first cut put the
+   gates near 1.0 V, drove the halves into triode and never balanced at ss_hot or ss_cold, so the
+   search ran to code 31. Fix: wide L = 1 loads at 1 uA/um, the gates moved down to 22/29 of vref
+   (about 0.88 V) to split the headroom between a half and a wider tail, and inn at 0.80 V, the
+   lowest the nfet comparator allows. The balance now falls at codes 5 (ss_cold) to 20
+   (tt_hot_reslow) with gm R_S of a half within 1.5 % over the five corners.
+
+Series switch on irep stuck off
+   Cause: with the irep diode near 0.8 V, an nfet pass switch with its gate at 1.62 V barely
+   conducts at ss_cold (body effect), and irep rose to several volts. Fix: one source switch under
+   each diode and tail unit, driven by cal_on.
+
+Search one LSB short
+   Cause: the search keeps a bit while the replica's gm is below target, so a replica running half
+   an LSB above the stages makes the final code floor(x - 0.5) instead of the nearest code to x.
+   The tt run gave code 10 where the balance asked for 11.3. Fix: bias_mirror takes 4 I_half out
+   of irep instead of adding it, so the replica runs half an LSB below the stages and the search
+   rounds. Both the rf bench's search and the transistor loop now give code 11 at tt.
 
 Simulation
 ----------
