@@ -54,6 +54,18 @@ Gain slow to settle after a code change
    Fix: 10 kohm (0.11 us). The noise penalty was checked with the Zopt extraction (NFmin at 0.8 GHz
    rose from 0.46 to 0.58 dB, with no change at 2.5 GHz).
 
+Noise figure and S11 missed at ss_hot once the loop worked
+   Cause: with the replica balancing properly, the search sets a lower current at ss_hot (code 9
+   or 10), because high resistors ask for less gm. At 4.5 mA in M1 the rf bench gave NF 5.26 dB and
+   S11 -6.4 dB there. A noise breakdown at 2.5 GHz (per-device .noise contributions at ss_hot) put
+   M1 at 28 %, M3 at 21 %, R1 at 12 %, M2 at 10 % and Lg at 8 %. Fix, in part: M1's share of the
+   bias raised to 87.5 I_B (6.3 mA at typical) and stage 2 cut to 16.8 I_B (1.2 mA), which keeps
+   the power under 18 mW, and Ls raised from 0.9 to 1.0 nH, which brings S11 at ss_hot to -7.2 dB.
+   The noise figure at ss_hot stays over the limit. Attempts, each an rf bench run at tt, ss_hot
+   and ss_cold: the bias shift (5.26 to 5.10 dB at Ls 0.9 nH), Ls of 1.0 and 1.1 nH (5.37 and
+   5.53 dB, S11 -7.2 and -7.3 dB), M2 of 160 um (5.52 dB) and 360 um (5.35 dB, S11 -6.97 dB).
+   R1 cannot grow, because at 1.62 V its drop already uses the cascode's headroom.
+
 Stage 2, follower and bias mirrors
 ----------------------------------
 

@@ -83,8 +83,11 @@ First round
    * - R10
      - One LSB is 0.3 to 0.6 dB of gain, and a truncating search can stop a whole LSB short.
      - moderate
-     - Half an LSB in the replica tail.
-     - Calibration bench prints the code. The sweep at code - 1, code and code + 1 is not yet run.
+     - Half an LSB between the replica and the stages. The search keeps a bit while the replica's
+       gm is below target, so the replica runs half an LSB below the stages (bias_mirror takes
+       4 I_half out of irep). With the half LSB added instead, the search lands one LSB low.
+     - Calibration bench prints the code, and the rf bench's own search gives the same code at tt.
+       The sweep at code - 1, code and code + 1 is not yet run.
    * - R11
      - A continuous tone makes each calibration run 70 to 140 s.
      - moderate
@@ -96,3 +99,47 @@ First round
      - moderate
      - nfet input pair near 1.0 V.
      - Comparator bench at every corner (row comparator_delay, 10 ns).
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With a fixed cell of 16 units the DAC reaches only 1.47 times its typical current, while
+       typical process at 85 C with resistors 15 % low needs about 1.8 times. The only hot corner
+       has high resistors, which hides it.
+     - serious
+     - Fixed cell of 12 units, I_B = Iref (12 + code)/32, typical near code 11, so code 31 gives
+       1.87 times the typical current.
+     - Corner tt_hot_reslow (tt, 1.8 V, 85 C, resistors and capacitors low) in the project's
+       configuration, so every row without its own corner list runs there. The search lands at
+       code 20 there.
+   * - S2
+     - Stage 2 is mostly inductive at 1.6 GHz, so holding gm R does not hold its gain over the
+       resistor corners (0.9 dB low with resistors 15 % high).
+     - serious
+     - Not built. The suggested threshold term (an iref times kit-resistor part in the
+       comparator's reference) is listed as open.
+     - Rows cal_gain_error and cal_gain_error_mismatch, which still fail at ff_cold (listed in
+       ``signoff/pending``).
+   * - S3
+     - A stale G_typ lets the calibration rows pass with errors up to 2 dB.
+     - moderate
+     - The tt run without mismatch must match G_typ within 0.05 dB.
+     - Row g_typ_current of the project's configuration.
+   * - S4
+     - Replica halves of 20 um2 at M1's current density draw about 4 mA, which with the stages
+       exceeds the power limit.
+     - serious
+     - The replica tail, its diode and their mirrors are switched off by cal_on, a new port of
+       heron_lna driven by heron_cal, high only during the search. The search current is
+       budgeted on its own (1.8 mA in the tail at typical).
+     - Row power, measured after the search in the calibration bench.
