@@ -58,8 +58,7 @@ for i in range(cfg['nmir_units']):
 for i in range(cfg['nmir_units']):
     a(mos(f"xnc_{i}", "inp", "n1", "vss", "vss", "nfet_01v8", 10, 1, 2))
 a("")
-rs = 325 * cfg['rs_len'] / 5.73
-a("* sense resistor R_S, 12.9 kohm at tt in strips as wide as R1 and R2")
+a("* sense resistor R_S, 13.5 kohm at tt in strips as wide as R1 and R2")
 a("* At the balance gm R_S of a half stays within 2 % over the five corners.")
 nodes = ["inp"] + [f"rs{i}" for i in range(1, cfg['rs_strips'])] + ["vss"]
 for i in range(cfg['rs_strips']):

@@ -143,7 +143,7 @@ xnc_1 inp n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.
 xnc_2 inp n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xnc_3 inp n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* sense resistor R_S, 12.9 kohm at tt in strips as wide as R1 and R2
+* sense resistor R_S, 13.5 kohm at tt in strips as wide as R1 and R2
 * At the balance gm R_S of a half stays within 2 % over the five corners.
 xrs0 inp rs1 vss sky130_fd_pr__res_high_po w=5.73 l=28.5
 xrs1 rs1 rs2 vss sky130_fd_pr__res_high_po w=5.73 l=28.5

@@ -71,8 +71,10 @@ First round
      - With stage 1 at +11 dB, stage 2 and the loads add enough noise for 5.1 dB at ss_hot.
      - serious
      - Gain taken in stage 1, stage 2 near unity at the top of the band.
-     - rf bench NF at every corner (row noise_figure). The contributions of R1, M3 and R2 at
-       2.5 GHz are not printed yet.
+     - rf bench NF at every corner (row noise_figure, still over the limit at ss_hot). A one-off
+       breakdown at ss_hot and 2.5 GHz (per-device .noise contributions, schematic, with M1 at
+       4.5 mA) gave M1 28 %, M3 21 %, R1 12 %, M2 10 % and Lg 8 %. The rf bench does not print the
+       contributions yet.
    * - R9
      - A source resistor written with temp=16.85 takes its noise at 290 + 27 K in ngspice-45.
      - moderate

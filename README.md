@@ -19,24 +19,31 @@ device holds a fixed gm R, a ratio of kit resistors.
 
 ## Results
 
-First cut, schematic with junction areas and estimated wire loads. Figures come from
-`signoff run signoff/heron.toml` on the schematic (kind models, five corners); nothing here is from
-an extracted layout or from the model yet. Limits are the specification's.
+First cut, schematic with junction areas and estimated wire loads. Every figure comes from
+`signoff run signoff/heron.toml` on the schematic (benches rf and calibration, five corners);
+nothing here is from an extracted layout or from the model yet. Limits are the specification's.
 
 | figure | limit | tt | worst corner |
 |---|---|---|---|
-| gain 0.8 to 2.5 GHz, calibrated (rf) | at least 12 dB | 18.9 dB | 16.5 dB (tt_hot_reslow) |
-| noise figure 0.8 to 2.5 GHz (rf) | at most 5 dB | 3.87 dB | 4.66 dB (tt_hot_reslow) |
-| S11 0.8 to 2.5 GHz (rf) | at most -7 dB | -7.75 dB | -7.75 dB (tt) |
-| K, 10 MHz to 20 GHz (rf) | above 1 | 2480 | 435 (ff_cold) |
-| abs(Delta), 10 MHz to 20 GHz (rf) | below 1 | 0.53 | 0.53 (tt) |
-| settle cycles after enable (calibration) | at most 16 | 9 | 9 |
-| gain at 1.6 GHz after calibration (calibration) | at least 12 dB | 19.7 dB | 18.0 dB (tt_hot_reslow) |
-| power at tt, 1.8 V, 27 C (calibration) | at most 18 mW | 16.2 mW | |
-| calibration error at 1.6 GHz (calibration) | within 1 dB | see `signoff/pending` | |
+| gain 0.8 to 2.5 GHz, calibrated (rf) | at least 12 dB | 17.2 dB | 15.3 dB (ss_hot) |
+| noise figure 0.8 to 2.5 GHz (rf) | at most 5 dB | 3.92 dB | 5.37 dB (ss_hot), open |
+| S11 0.8 to 2.5 GHz (rf) | at most -7 dB | -8.6 dB | -7.2 dB (ss_hot) |
+| K, 10 MHz to 20 GHz (rf) | above 1 | 2680 | 479 (ff_cold) |
+| abs(Delta), 10 MHz to 20 GHz (rf) | below 1 | 0.53 | 0.56 (ss_hot) |
+| gain flatness (rf, stretch) | at most 1 dB | 1.21 dB | 1.58 dB (ss_hot) |
+| settle cycles after enable (calibration) | at most 16 | 9 | 11 (ss_cold) |
+| gain at 1.6 GHz after calibration (calibration) | at least 12 dB | 17.9 dB | 16.5 dB (ss_hot) |
+| calibration error at 1.6 GHz (calibration) | within 1 dB | 0.00 dB | 2.82 dB (ff_cold), open |
+| the same, 8 mismatch samples at 4 corners | within 1 dB | -2.5 to 1.3 dB | -4.7 to 3.6 dB, open |
+| error at the reset code 16 (calibration, reported) | none | 0.75 dB | |
+| power at tt, 1.8 V, 27 C (calibration) | at most 18 mW | 17.3 mW | |
 
-The calibrated gain holds at tt but not yet across the corners: the replica's balance does not yet
-follow the amplifier's gain (the list of open rows is printed by CI from `signoff/pending`).
+The calibrated code is 11 at tt, 9 at ss_hot, 6 at ss_cold, 11 at ff_cold and 20 at tt_hot_reslow
+(typical process at 85 C with low resistors). At its balance the replica holds gm R_S of a half
+between 179 and 186 over the five corners (bench replica_balance, schematic), but the gain at 1.6 GHz
+does not follow gm R at ff_cold and ss_hot yet, and the mismatch of the replica pair is too large for
+its 20 mV gate step. Rows that are not met are printed by CI
+from `signoff/pending`, with their best figures.
 
 ## Tools
 
@@ -56,7 +63,7 @@ bash .ci/run        # what CI runs: builds, tests, signs off every configuration
 noise-parameter table and Smith chart in `doc/`.
 
 One rf run at tt takes 7 s of CPU and one calibration run at tt 27 s (one thread each, `signoff sim`
-on this machine's 8-core host). The whole spec check of `signoff run` took 178 s on 8 cores.
+on this machine's 8-core host). The whole spec check of `signoff run` took 188 s on 8 cores.
 
 ## Ports of `heron_lna`
 
@@ -64,7 +71,7 @@ on this machine's 8-core host). The whole spec check of `signoff run` took 178 s
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | one supply |
 | rf_in | in | AC coupled | 50 ohm source |
-| rf_out | out | about 0.5 V DC | mixer switch gates (bench cell `mixer_load`) |
+| rf_out | out | 0.46 to 0.57 V DC | mixer switch gates (bench cell `mixer_load`) |
 | iref | in | 100 uA | bench reference current into the DAC |
 | vref | in | 1.20 V | bench reference through 1 kohm |
 | code4 to code0 | in | CMOS | bias code from `heron_cal` |
