@@ -1,6 +1,8 @@
 """Reading what ngspice's wrdata writes."""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -41,3 +43,16 @@ def read_columns(path, vectors, complex_values=False):
     else:
         columns = [table[:, 2 * k + 1] for k in range(vectors)]
     return scale, columns
+
+
+def report(figures, bench, argv):
+    """Print a bench's figures as name = value for signoff, or a message and exit status 1."""
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        values = figures(folder)
+    except (MeasurementError, ValueError) as error:
+        print(f"error: {bench} post: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0

@@ -1,13 +1,12 @@
 """Figures of the calibration bench from the file its deck wrote: python3 -m heron.post_calibration [FOLDER]."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from heron import rf, tone
-from heron.data import MeasurementError, read_columns
+from heron.data import MeasurementError, read_columns, report
 
 # Typical calibrated gain at 1.6 GHz, from the tt run of the calibration bench on the schematic
 # (signoff sim signoff/heron.toml calibration --corner tt). Renew it whenever the circuit changes:
@@ -76,17 +75,5 @@ def figures(folder):
     }
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        values = figures(folder)
-    except (MeasurementError, ValueError) as error:
-        print(f"error: calibration post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(report(figures, "calibration", sys.argv))

@@ -1,13 +1,12 @@
 """Figures of the rf bench from the files its deck wrote: python3 -m heron.post_rf [FOLDER]."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from heron import picks, rf
-from heron.data import MeasurementError, read_columns
+from heron.data import read_columns, report
 
 BAND = (0.8e9, 2.5e9)
 STABILITY_BAND = (10e6, 20e9)
@@ -38,17 +37,5 @@ def figures(folder):
     return values
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        values = figures(folder)
-    except (MeasurementError, ValueError) as error:
-        print(f"error: rf post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(report(figures, "rf", sys.argv))
