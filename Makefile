@@ -18,7 +18,7 @@ test: cosim
 	$(PYTHON) -m pytest -q tests
 
 calibration: cosim
-	signoff sim signoff/heron.toml calibration --corner tt
+	signoff sim signoff/heron.toml calibration --corner tt --samples 0
 
 rf:
 	signoff sim signoff/heron.toml rf --corner tt

@@ -1,6 +1,6 @@
 Heron stage 2, follower and bias mirrors from a 70 ohm source
 
-.param ibias=72u lpk=2.8n
+.param ibias=72u lpk=5n
 vdd vdd 0 {vdd}
 
 * bench bias: DAC outputs as ideal sinks, replica tail as a 0.7 V load

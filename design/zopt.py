@@ -25,7 +25,7 @@ T0 = 290.0
 Z0 = 50.0
 
 # Degeneration coil between s1 and vss, placed at the top level
-LS_DEFAULT = 0.9e-9
+LS_DEFAULT = 1.0e-9
 
 # Source impedance grid, as fractions of the reactance of a 680 fF gate
 GRID_R = (0.15, 0.4, 1.0)
@@ -51,7 +51,7 @@ def stage_copy(tag, ls, m1_width):
 xs{tag} g{tag} s{tag} d{tag} vb{tag} vdd 0 lna_stage1
 xls{tag} s{tag} 0 coil l={ls}
 xmb{tag} vb{tag} vb{tag} 0 0 sky130_fd_pr__nfet_01v8 w={diode:g} l=0.15 nf={fingers} ad={diode * 0.29:g} as={diode * 0.29:g} pd=1.74 ps=1.74
-ib{tag} vdd vb{tag} dc 140.6u
+ib{tag} vdd vb{tag} dc 196.9u
 xcl{tag} d{tag} l{tag} sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xml{tag} vdd l{tag} 0 0 sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=6.96 ps=10.44
 rl{tag} l{tag} lb 20k

@@ -11,7 +11,8 @@ Noise match of the input
 ``python3 design/zopt.py`` (``make zopt``) extracts Fmin, Rn, Gn and Zopt of M1, with Ls, the
 cascode and the stage-2 load, from .noise runs at nine source impedances a frequency, and compares
 Zopt with the source impedance that ``input_network`` presents to the gate. The remaining distance
-costs the following noise figure over NFmin (schematic model at tt, 27 C, from ``doc/zopt_table.csv``):
+costs the following noise figure over NFmin (schematic at tt, 27 C, M1 at 6.3 mA and Ls of 1.0 nH,
+from ``doc/zopt_table.csv``):
 
 .. list-table::
    :header-rows: 1
@@ -22,20 +23,20 @@ costs the following noise figure over NFmin (schematic model at tt, 27 C, from `
      - Zs of the network
      - Penalty
    * - 0.8 GHz
-     - 0.58 dB
-     - 65 + j137 ohm
+     - 0.53 dB
+     - 68 + j133 ohm
      - 42 + j46 ohm
-     - 0.70 dB
+     - 0.59 dB
    * - 1.6 GHz
-     - 1.03 dB
-     - 32 + j73 ohm
+     - 0.95 dB
+     - 34 + j72 ohm
      - 57 + j44 ohm
-     - 0.28 dB
+     - 0.22 dB
    * - 2.5 GHz
-     - 1.87 dB
-     - 26 + j47 ohm
+     - 1.78 dB
+     - 29 + j47 ohm
      - 58 + j65 ohm
-     - 0.45 dB
+     - 0.35 dB
 
 The network trades part of the noise match at 0.8 GHz for S11, which the same input must hold under
 -7 dB across the band.
@@ -52,7 +53,7 @@ Gain slow to settle after a code change
    Cause: the 40 kohm gate-bias resistor of M1 and the 11.1 pF coupling capacitor of the input
    network form a 0.44 us time constant, so the gain after calibration kept moving for 2 us.
    Fix: 10 kohm (0.11 us). The noise penalty was checked with the Zopt extraction (NFmin at 0.8 GHz
-   rose from 0.46 to 0.58 dB, with no change at 2.5 GHz).
+   rose from 0.46 to 0.58 dB, and by 0.03 dB at 2.5 GHz, with M1 at 4.5 mA and Ls of 0.9 nH).
 
 Noise figure and S11 missed at ss_hot once the loop worked
    Cause: with the replica balancing properly, the search sets a lower current at ss_hot (code 9

@@ -60,7 +60,9 @@ bash .ci/run        # what CI runs: builds, tests, signs off every configuration
 ```
 
 `make test` runs the Python tests alone, `make rf` the rf bench at tt, and `make zopt` renews the
-noise-parameter table and Smith chart in `doc/`.
+noise-parameter table and Smith chart in `doc/`. The block benches (stage1, stage2_chain,
+replica_balance and comparator) run one at a time, for example
+`signoff sim signoff/heron.toml replica_balance --corner ss_cold` (stage2_chain with `--schematic`).
 
 One rf run at tt takes 7 s of CPU and one calibration run at tt 27 s (one thread each, `signoff sim`
 on this machine's 8-core host). The whole spec check of `signoff run` took 188 s on 8 cores.
