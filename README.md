@@ -64,8 +64,8 @@ noise-parameter table and Smith chart in `doc/`. The block benches (stage1, stag
 replica_balance and comparator) run one at a time, for example
 `signoff sim signoff/heron.toml replica_balance --corner ss_cold` (stage2_chain with `--schematic`).
 
-One rf run at tt takes 7 s of CPU and one calibration run at tt 27 s (one thread each, `signoff sim`
-on this machine's 8-core host). The whole spec check of `signoff run` took 188 s on 8 cores.
+One rf run at tt takes 9 s of CPU and one calibration run at tt 26 s (one thread each, user plus
+system time of `signoff sim` on this machine). The whole spec check of `signoff run` took 188 s on 8 cores.
 
 ## Ports of `heron_lna`
 

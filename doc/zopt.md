@@ -8,7 +8,7 @@ The chart shows Gamma_opt (red), the network's Gamma_s (blue) and the conjugate 
 
 ## Results at tt
 
-From the table above (model of the schematic, tt, 27 C), with the 10 kohm gate-bias resistor of `lna_stage1`, M1 at 6.3 mA and Ls of 1.0 nH.
+From the table above (schematic simulation, tt, 27 C), with the 10 kohm gate-bias resistor of `lna_stage1`, M1 at 6.3 mA and Ls of 1.0 nH.
 
 
 | f (GHz) | NFmin (dB) | Zopt (ohm) | Zs (ohm) | penalty of the distance (dB) | NF, network and stage 1 (dB) |
