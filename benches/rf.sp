@@ -1,6 +1,6 @@
 Heron rf bench: replica search for the code, then gain, noise figure and S-parameters
 
-.param code4=1 code3=0 code2=0 code1=0 code0=0 searching=1
+.param code=16 searching=1
 
 * Supply and references
 vdd vdd 0 {vdd}
@@ -10,11 +10,11 @@ vreference vref_source 0 1.2
 rreference vref_source vref 1k
 
 * Code and control at static CMOS levels
-vcode4 code4 0 {code4*vdd}
-vcode3 code3 0 {code3*vdd}
-vcode2 code2 0 {code2*vdd}
-vcode1 code1 0 {code1*vdd}
-vcode0 code0 0 {code0*vdd}
+vcode4 code4 0 {vdd*floor(code/16)}
+vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
 vcalon cal_on 0 {searching*vdd}
 vstrobe cmp_clk 0 0
 
@@ -45,16 +45,7 @@ let code = 0
 let weight = 16
 while weight > 0.5
   let trial = code + weight
-  let bit4 = floor(trial/16)
-  let bit3 = floor(trial/8) - 2*floor(trial/16)
-  let bit2 = floor(trial/4) - 2*floor(trial/8)
-  let bit1 = floor(trial/2) - 2*floor(trial/4)
-  let bit0 = trial - 2*floor(trial/2)
-  alterparam code4 = $&bit4
-  alterparam code3 = $&bit3
-  alterparam code2 = $&bit2
-  alterparam code1 = $&bit1
-  alterparam code0 = $&bit0
+  alterparam code = $&trial
   reset
   op
   if v(xdut.inp) < v(xdut.inn)
@@ -65,16 +56,7 @@ end
 echo "code = $&code"
 
 * Calibrated code, replica off
-let bit4 = floor(code/16)
-let bit3 = floor(code/8) - 2*floor(code/16)
-let bit2 = floor(code/4) - 2*floor(code/8)
-let bit1 = floor(code/2) - 2*floor(code/4)
-let bit0 = code - 2*floor(code/2)
-alterparam code4 = $&bit4
-alterparam code3 = $&bit3
-alterparam code2 = $&bit2
-alterparam code1 = $&bit1
-alterparam code0 = $&bit0
+alterparam code = $&code
 alterparam searching = 0
 reset
 op

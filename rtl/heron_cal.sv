@@ -22,7 +22,7 @@ module heron_cal (
   logic [3:0] cycle;
   logic [2:0] trial_bit;
 
-  // Bit under trial in cycles 2k and 2k + 1: bit 4 in cycles 2 and 3, down to bit 0 in cycles 10 and 11
+  // Bit decided when the count is even: bit 4 at count 2, down to bit 0 at count 10
   assign trial_bit = 3'(4'd5 - {1'b0, cycle[3:1]});
 
   always_ff @(posedge clk or negedge rst_n) begin
