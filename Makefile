@@ -1,16 +1,27 @@
 # Heron-wideband
 
-PYTHON ?= python3
-PYTHON_EXE ?= python3
 BUILD := build
+
+# Python packages live in a virtual environment under build/, so a system Python that refuses pip
+# installs (PEP 668) still serves. The benches that signoff starts find it first on PATH.
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 COSIM := $(BUILD)/cosim/heron_cal
 CORNERS := tt,ss_hot,ss_cold,ff_cold,tt_hot_reslow
 CROSSINGS := ss_cold_reslow,ff_hot_lowv_reshigh,ff_hot_lowv_reslow,tt_cold_highv,ss_hot_reslow
 BLOCK_BENCHES := stage1 stage2_chain replica_balance comparator startup bias_loop rf calibration
 
-.PHONY: all cosim test calibration rf signoff zopt layout code-sweep crossings clean
+.PHONY: all venv cosim test calibration rf signoff zopt layout code-sweep crossings clean
 
 all: cosim
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
 
 cosim: $(COSIM)
 
@@ -18,31 +29,31 @@ $(COSIM): rtl/heron_cal.sv rtl/heron_cal_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ rtl/heron_cal_cosim.sv rtl/heron_cal.sv
 
-test: cosim
+test: venv cosim
 	$(PYTHON) -m pytest -q tests
 
-calibration: cosim layout
+calibration: venv cosim layout
 	signoff sim signoff/heron.toml calibration --corner tt --samples 0
 
-rf: layout
+rf: venv layout
 	signoff sim signoff/heron.toml rf --corner tt
 
-signoff: cosim layout
+signoff: venv cosim layout
 	signoff run signoff/heron.toml
 
 layout: $(BUILD)/gds/heron_core.gds
 
-$(BUILD)/gds/heron_core.gds: layout/heron_core.py
-	$(PYTHON_EXE) layout/heron_core.py $@
+$(BUILD)/gds/heron_core.gds: layout/heron_core.py | $(VENV)/installed
+	$(PYTHON) layout/heron_core.py $@
 
-zopt:
+zopt: venv
 	$(PYTHON) design/zopt.py
 
-code-sweep: layout
+code-sweep: venv layout
 	signoff sim signoff/heron.toml code_sweep --corner $(CORNERS) -j 2 --out $(BUILD)/code_sweep
 	$(PYTHON) -m design.code_sweep $(BUILD)/code_sweep/spec/code_sweep > doc/code_sweep.md
 
-crossings: cosim layout
+crossings: venv cosim layout
 	signoff sim design/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out $(BUILD)/crossings
 	$(PYTHON) -m design.crossings $(BUILD)/crossings > doc/crossings.md
 

@@ -61,7 +61,9 @@ Rows that are not met are printed by CI from `signoff/pending`, with their best 
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with numpy, pytest and
 KLayout's Python module (`klayout`, for the layout script), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the
-project's machines. `signoff run` prints its verdict on the last line, and only SIGNOFF PASS is
+project's machines. The Python packages of `requirements.txt` are installed by `make venv` into a virtual
+environment under `build/venv`, which the Makefile, `.ci/run` and the benches that signoff starts all
+use, so a system Python that refuses `pip install` still serves. `signoff run` prints its verdict on the last line, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Use
@@ -77,8 +79,8 @@ table and Smith chart in `doc/`. `make code-sweep` and `make crossings` renew th
 The block benches (stage1, stage2_chain, replica_balance and comparator) run one at a time, for
 example `signoff sim signoff/heron.toml replica_balance --corner ss_cold`.
 
-`make layout` draws the core, `heron_core`, into `build/gds/heron_core.gds` with `$PYTHON_EXE`, the
-Python that has KLayout's module. `signoff/heron_core.toml` checks it (DRC in Magic and KLayout, LVS,
+`make layout` draws the core, `heron_core`, into `build/gds/heron_core.gds` with the virtual
+environment's Python and its KLayout module. `signoff/heron_core.toml` checks it (DRC in Magic and KLayout, LVS,
 extraction) and holds its gain row on bench `core`; `signoff extract signoff/heron_core.toml
 heron_core` gives the LVS match in seconds. `doc/heron_core_layout.png` shows the floor plan.
 
