@@ -8,7 +8,7 @@ CORNERS := tt,ss_hot,ss_cold,ff_cold,tt_hot_reslow
 CROSSINGS := ss_cold_reslow,ff_hot_lowv_reshigh,ff_hot_lowv_reslow,tt_cold_highv,ss_hot_reslow
 BLOCK_BENCHES := stage1 stage2_chain replica_balance comparator startup bias_loop rf calibration
 
-.PHONY: all cosim test calibration rf signoff zopt layout code-sweep crossings clean
+.PHONY: all cosim test calibration rf logic signoff zopt layout code-sweep crossings clean
 
 all: cosim
 
@@ -26,6 +26,9 @@ calibration: cosim layout
 
 rf: layout
 	signoff sim signoff/heron.toml rf --corner tt
+
+logic:
+	$(PYTHON) benches/logic.py
 
 signoff: cosim layout
 	signoff run signoff/heron.toml

@@ -71,7 +71,7 @@ make calibration    # the main job: the whole circuit calibrates at tt (code, se
 bash .ci/run        # what CI runs: builds, tests, signs off every configuration, prints what is pending
 ```
 
-`make test` runs the Python tests alone, `make rf` the rf bench at tt (after `make layout`, since
+`make test` runs the Python tests alone, `make logic` the logic's testbenches, `make rf` the rf bench at tt (after `make layout`, since
 the rf bench probes the extracted core's inner nets), and `make zopt` renews the noise-parameter
 table and Smith chart in `doc/`. `make code-sweep` and `make crossings` renew the records in `doc/`.
 The block benches (stage1, stage2_chain, replica_balance and comparator) run one at a time, for
@@ -85,6 +85,46 @@ heron_core` gives the LVS match in seconds. `doc/heron_core_layout.png` shows th
 On the extracted core one rf run at tt takes about 40 s of CPU and one calibration run at tt about
 160 s (one thread each, `signoff sim` on this machine). The whole spec check of `signoff run
 signoff/heron.toml` took 1250 s on 8 cores, and the CI run about 25 minutes in all.
+
+## Verification of the logic
+
+`heron_cal` is checked at register level in Icarus by two testbenches, which the command bench
+`logic` (`benches/logic.py`) builds and runs. `make logic` runs it by hand in `build/logic`, and
+`signoff sim signoff/heron.toml logic --corner tt` runs it as CI does. The bench has no corners,
+because the flow times the logic at its slow and fast corners.
+
+The self-checking bench, `rtl/heron_cal_tb.sv`, drives the SAR at 20 MHz against a comparator
+model that holds a hidden target code. The model decides 10 ns after the strobe rises, reading high
+when the trial code is above the target, and drops to a reset level while the strobe is low. The
+StrongARM's SR latch holds its last decision instead, so the model is the stricter of the two: a SAR
+that read the decision after the strobe would fail here. Every search is run with a reset level of
+1 and of 0. A scoreboard checks code, cmp_clk, cal_on and done half a cycle after every rising
+edge against the expected sequence, and each strobe is checked to come with cal_on high and a code
+held for a whole cycle.
+
+| case | what is checked |
+|---|---|
+| every target code from 0 to 31 | the final code equals the target, done rises at the twelfth edge after en, cal_on is high only from the first edge to the eleventh, and the code rests at 16 while en is low |
+| en dropped for one or three cycles at each point of a search | the code returns to 16, and the next search, on a new target, runs from its start and ends right |
+| reset asserted at each point of a search, early and late in the cycle, with en held or dropped | the outputs take their reset values at once, and the search after release ends right |
+
+The reset test, `rtl/heron_cal_reset_tb.sv`, asserts reset with every input unknown, then with the
+clock, en and cmp_out driven from a fixed seed, releases it, and runs random enables and decisions
+for about 600 cycles with a second reset in the middle of a search. Each output bit that is x or z
+at any of its 1468 samples counts as one unknown. Note that Icarus takes an unknown condition as
+false, so a state register left out of the reset can stay hidden from the outputs here. The
+self-checking bench catches that case, because the search after a reset with en held never ends
+(909 failed checks with the cycle count left out of the reset).
+
+| figure | row | limit | result |
+|---|---|---|---|
+| failed checks of the self-checking bench | logic_bench | 0 | 0 |
+| target codes searched and checked | logic_bench_codes | at least 32 | 32 |
+| output bits unknown after reset | logic_reset | 0 | 0 |
+
+These results come from `signoff sim signoff/heron.toml logic --corner tt` on the RTL. The planted
+fault `tests/faults/sar_keep_clear_swapped.patch` keeps and clears bit 0 the wrong way round, and
+the same bench on a patched copy reports 746 failed checks.
 
 ## Ports of `heron_lna`
 
@@ -106,8 +146,8 @@ signoff/heron.toml` took 1250 s on 8 cores, and the CI run about 25 minutes in a
 |---|---|
 | `cells/` | one block a file, hand-written SPICE (`bias_dac`, `bias_mirror` and `cal_replica` are typed out by the script of the same name) |
 | `layout/` | the `klayout.db` script of the drawn core and its snapshot |
-| `rtl/` | `heron_cal.sv`, the SAR, and its d_cosim wrapper |
-| `benches/` | ngspice decks: rf, calibration, comparator, start-up, block benches; the bias_loop command bench |
+| `rtl/` | `heron_cal.sv`, the SAR, its d_cosim wrapper, its self-checking testbench and its reset test |
+| `benches/` | ngspice decks: rf, calibration, comparator, start-up, block benches; the bias_loop and logic command benches |
 | `heron/` | measurements: noise figure, gain, K and Delta, worst-case picks, tone amplitude, noise shares, loop gain |
 | `design/` | noise-parameter extraction, input-network sizing, the crossings configuration and the record tables |
 | `signoff/` | configuration, the locked limits and the pending list |
