@@ -22,6 +22,24 @@ def mos(name, d, g, s, kind, finger, length, fingers, note=""):
     return line + (f"  $ {note}" if note else "")
 
 
+def fingers(prefix, start, d, g, s, count, note=""):
+    """count single 5 um fingers, each as its own device, named from prefix_start on.
+
+    The drawn core extracts every finger as a device of its own, and the kit's ff and ss models give
+    a single finger about 5 % more or less current than a finger of a seven-finger device at the same
+    bias, so the replica is written the way the stages it copies are extracted. Each finger keeps a
+    seventh of a seven-finger device's junctions, as it would in a shared row.
+    """
+    f = lambda x: f"{x:.4f}".rstrip("0").rstrip(".")
+    area, perimeter = 4 * 5 * 0.29 / 7, 2 * 4 * (5 + 0.29) / 7
+    lines = []
+    for k in range(count):
+        line = (f"{prefix}_{start + k} {d} {g} {s} vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 "
+                f"ad={f(area)} as={f(area)} pd={f(perimeter)} ps={f(perimeter)}")
+        lines.append(line + (f"  $ {note}" if note and k == 0 else ""))
+    return lines
+
+
 def series(prefix, start, end, count, strip=STRIP):
     nodes = [start] + [f"{prefix}{i}" for i in range(1, count)] + [end]
     return [f"x{prefix}_{i} {nodes[i]} {nodes[i + 1]} vss {strip}" for i in range(count)]
@@ -57,20 +75,20 @@ for i in range(STEP_UNITS):
 for i in range(STEP_UNITS):
     a(mos(f"xpg_{i}", "g2", "pv", "vdd", "pfet", 8, 1, 1, "I_v into g2" if i == 0 else ""))
 a("")
-a("* replica halves in M1's finger with sources at vss, in ABBA order")
+a("* replica halves in M1's finger with sources at vss, groups of 7 fingers in ABBA order")
+count = {"1": 0, "2": 0}
 for i, half in enumerate("ABBA" * (HALF_DEVICES // 2)):
     n = "1" if half == "A" else "2"
-    a(mos(f"xh{n}_{i}", f"h{n}", f"g{n}", "vss", "nfet", 5, 0.15, 7, f"7 fingers of 5 um, one of {HALF_DEVICES} in a half" if i == 0 else ""))
+    L += fingers(f"xh{n}", count[n], f"h{n}", f"g{n}", "vss", 7,
+                 f"{7 * HALF_DEVICES} fingers of 5 um a half" if i == 0 else "")
+    count[n] += 7
 a("")
 a("* cascodes, gate on cal_on, which is vdd during the search and turns the halves off after it")
 a("* Half 2 carries two to three times half 1's current, so its cascode has three times the fingers")
 a("* and both halves sit near M3's Vds.")
-for i in range(2):
-    a(mos(f"xc1_{i}", "inp", "cal_on", "h1", "nfet", 5, 0.15, 7, "14 fingers" if i == 0 else ""))
-for i in range(4):
-    a(mos(f"xc1d_{i}", "inp", "vss", "vss", "nfet", 5, 0.15, 7, "off dummies, so that inp carries inn's 42 cascode fingers" if i == 0 else ""))
-for i in range(6):
-    a(mos(f"xc2_{i}", "inn", "cal_on", "h2", "nfet", 5, 0.15, 7, "42 fingers" if i == 0 else ""))
+L += fingers("xc1", 0, "inp", "cal_on", "h1", 14, "14 fingers")
+L += fingers("xc1d", 0, "inp", "vss", "vss", 28, "off dummies, so that inp carries inn's 42 cascode fingers")
+L += fingers("xc2", 0, "inn", "cal_on", "h2", 42, "42 fingers")
 a("")
 a("* unit-strip loads and I_t")
 a("* The balance inp = inn holds I2 - I1 = I_t, that is gm R_d = I_t/I_v of a half.")

@@ -57,39 +57,207 @@ xpg_5 g2 pv vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.5
 xpg_6 g2 pv vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpg_7 g2 pv vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* replica halves in M1's finger with sources at vss, in ABBA order
-xh1_0 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32  $ 7 fingers of 5 um, one of 8 in a half
-xh2_1 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xh2_2 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xh1_3 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xh1_4 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xh2_5 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xh2_6 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xh1_7 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xh1_8 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xh2_9 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xh2_10 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xh1_11 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xh1_12 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xh2_13 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xh2_14 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xh1_15 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
+* replica halves in M1's finger with sources at vss, groups of 7 fingers in ABBA order
+xh1_0 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457  $ 56 fingers of 5 um a half
+xh1_1 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_2 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_3 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_4 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_5 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_6 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_0 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_1 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_2 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_3 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_4 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_5 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_6 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_7 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_8 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_9 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_10 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_11 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_12 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_13 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_7 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_8 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_9 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_10 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_11 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_12 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_13 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_14 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_15 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_16 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_17 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_18 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_19 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_20 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_14 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_15 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_16 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_17 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_18 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_19 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_20 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_21 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_22 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_23 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_24 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_25 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_26 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_27 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_21 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_22 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_23 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_24 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_25 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_26 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_27 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_28 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_29 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_30 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_31 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_32 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_33 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_34 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_28 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_29 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_30 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_31 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_32 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_33 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_34 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_35 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_36 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_37 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_38 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_39 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_40 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_41 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_35 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_36 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_37 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_38 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_39 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_40 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_41 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_42 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_43 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_44 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_45 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_46 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_47 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_48 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_42 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_43 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_44 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_45 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_46 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_47 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_48 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_49 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_50 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_51 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_52 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_53 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_54 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh2_55 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_49 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_50 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_51 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_52 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_53 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_54 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xh1_55 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
 
 * cascodes, gate on cal_on, which is vdd during the search and turns the halves off after it
 * Half 2 carries two to three times half 1's current, so its cascode has three times the fingers
 * and both halves sit near M3's Vds.
-xc1_0 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32  $ 14 fingers
-xc1_1 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xc1d_0 inp vss vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32  $ off dummies, so that inp carries inn's 42 cascode fingers
-xc1d_1 inp vss vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xc1d_2 inp vss vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xc1d_3 inp vss vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xc2_0 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32  $ 42 fingers
-xc2_1 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xc2_2 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xc2_3 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xc2_4 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xc2_5 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xc1_0 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457  $ 14 fingers
+xc1_1 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1_2 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1_3 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1_4 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1_5 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1_6 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1_7 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1_8 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1_9 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1_10 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1_11 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1_12 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1_13 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_0 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457  $ off dummies, so that inp carries inn's 42 cascode fingers
+xc1d_1 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_2 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_3 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_4 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_5 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_6 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_7 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_8 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_9 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_10 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_11 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_12 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_13 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_14 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_15 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_16 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_17 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_18 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_19 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_20 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_21 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_22 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_23 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_24 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_25 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_26 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc1d_27 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_0 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457  $ 42 fingers
+xc2_1 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_2 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_3 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_4 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_5 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_6 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_7 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_8 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_9 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_10 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_11 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_12 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_13 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_14 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_15 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_16 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_17 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_18 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_19 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_20 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_21 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_22 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_23 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_24 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_25 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_26 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_27 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_28 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_29 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_30 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_31 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_32 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_33 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_34 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_35 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_36 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_37 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_38 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_39 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_40 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xc2_41 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
 
 * unit-strip loads and I_t
 * The balance inp = inn holds I2 - I1 = I_t, that is gm R_d = I_t/I_v of a half.
