@@ -8,7 +8,7 @@ CORNERS := tt,ss_hot,ss_cold,ff_cold,tt_hot_reslow
 CROSSINGS := ss_cold_reslow,ff_hot_lowv_reshigh,ff_hot_lowv_reslow,tt_cold_highv,ss_hot_reslow
 BLOCK_BENCHES := stage1 stage2_chain replica_balance comparator startup bias_loop rf calibration
 
-.PHONY: all cosim test calibration rf signoff zopt layout code-sweep crossings clean
+.PHONY: all cosim test calibration rf signoff zopt layout code-sweep crossings flow clean
 
 all: cosim
 
@@ -45,6 +45,9 @@ code-sweep: layout
 crossings: cosim layout
 	signoff sim design/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out $(BUILD)/crossings
 	$(PYTHON) -m design.crossings $(BUILD)/crossings > doc/crossings.md
+
+flow:
+	$(PYTHON) benches/flow.py
 
 clean:
 	rm -rf $(BUILD)

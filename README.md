@@ -60,9 +60,10 @@ Rows that are not met are printed by CI from `signoff/pending`, with their best 
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with numpy, pytest and
-KLayout's Python module (`klayout`, for the layout script), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the
-project's machines. `signoff run` prints its verdict on the last line, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+KLayout's Python module (`klayout`, for the layout script), the SKY130 PDK under `$PDK_ROOT`,
+OpenROAD-flow-scripts under `$FLOW_HOME` with `yosys`, `openroad` and `klayout` on the path and GNU
+make (for the flow bench), and `signoff`, the sign-off command installed on the project's machines.
+`signoff run` prints its verdict on the last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Use
 
@@ -86,6 +87,40 @@ On the extracted core one rf run at tt takes about 40 s of CPU and one calibrati
 160 s (one thread each, `signoff sim` on this machine). The whole spec check of `signoff run
 signoff/heron.toml` took 1250 s on 8 cores, and the CI run about 25 minutes in all.
 
+## Flow of the logic
+
+`benches/flow.py` takes `heron_cal` through the stock OpenROAD-flow-scripts flow for sky130hd, set up
+by `flow/config.mk` and `flow/constraint.sdc`. Yosys reads the SystemVerilog through its slang front
+end, and the flow places, builds the clock tree, routes and streams the GDS on a 70 um by 70 um die.
+It repairs timing at a slow and a fast corner together. The script then times the routed block once
+for each corner with only that corner's Liberty loaded, on the parasitics extracted from the final
+layout, and prints the routing violations left by detailed routing and the worst setup and hold
+slack of the two corners. A failed step, a missing report or a line it cannot read ends the bench
+with an error and no figure.
+
+| corner | Liberty view | why |
+|---|---|---|
+| slow | ss, 1.60 V, -40 C | below the 1.62 V supply limit, and slower on this block than the view at 100 C |
+| fast | ff, 1.95 V, -40 C | the kit's view nearest to the 1.98 V supply limit |
+
+The clock is 50 ns (20 MHz). Every port meets a register of the same clock outside the block, with
+40 % of the period taken outside and minimum delays of zero. Cell and net delays are derated by 5 %,
+early and late.
+
+| figure | limit | slow | fast |
+|---|---|---|---|
+| routing violations after detailed routing | none | 0 | |
+| worst setup slack | at least 0 | 26.77 ns | 28.83 ns |
+| worst hold slack | at least 0 | 0.353 ns | 0.100 ns |
+
+These come from `signoff sim signoff/heron.toml flow --corner tt` on the flow's own routed layout
+with extracted parasitics (the bench times its own corners, and tt only labels the run). The fast
+hold slack sits at the 0.1 ns margin to which the flow repairs hold. The same routed block, timed
+by the bench's script with the hot views swapped in, gives 26.92 ns of setup slack at ss, 1.60 V,
+100 C and 0.0997 ns of hold slack at ff, 1.95 V, 100 C. `make flow` runs the same
+script by hand into `build/flow`; either way the flow writes only under the run folder and takes
+about 80 s on two cores.
+
 ## Ports of `heron_lna`
 
 | port | direction | level | use |
@@ -107,7 +142,8 @@ signoff/heron.toml` took 1250 s on 8 cores, and the CI run about 25 minutes in a
 | `cells/` | one block a file, hand-written SPICE (`bias_dac`, `bias_mirror` and `cal_replica` are typed out by the script of the same name) |
 | `layout/` | the `klayout.db` script of the drawn core and its snapshot |
 | `rtl/` | `heron_cal.sv`, the SAR, and its d_cosim wrapper |
-| `benches/` | ngspice decks: rf, calibration, comparator, start-up, block benches; the bias_loop command bench |
+| `flow/` | configuration and constraints of the stock sky130hd flow of `heron_cal` |
+| `benches/` | ngspice decks: rf, calibration, comparator, start-up, block benches; the bias_loop and flow command benches |
 | `heron/` | measurements: noise figure, gain, K and Delta, worst-case picks, tone amplitude, noise shares, loop gain |
 | `design/` | noise-parameter extraction, input-network sizing, the crossings configuration and the record tables |
 | `signoff/` | configuration, the locked limits and the pending list |
