@@ -1,10 +1,9 @@
 import importlib.util
 import json
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from tests.conftest import ROOT
 
 spec = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches" / "flow.py")
 flow = importlib.util.module_from_spec(spec)
@@ -38,7 +37,7 @@ def test_slack_is_read_from_the_timing_log():
     assert flow.read_slack(TIMING_LOG) == (28.8269, 0.1002)
 
 
-@pytest.mark.parametrize("garbled", ["28.8x269", "INF", "", "2.8.1"])
+@pytest.mark.parametrize("garbled", ["28.8x269", "INF", "nan", "", "2.8.1"])
 def test_a_garbled_slack_fails(garbled):
     with pytest.raises(flow.FlowError):
         flow.read_slack(TIMING_LOG.replace("worst slack max 28.8269", f"worst slack max {garbled}"))
