@@ -12,7 +12,7 @@ CORNERS := tt,ss_hot,ss_cold,ff_cold,tt_hot_reslow
 CROSSINGS := ss_cold_reslow,ff_hot_lowv_reshigh,ff_hot_lowv_reslow,tt_cold_highv,ss_hot_reslow
 BLOCK_BENCHES := stage1 stage2_chain replica_balance comparator startup bias_loop rf calibration
 
-.PHONY: all venv cosim test calibration rf logic signoff zopt layout code-sweep crossings clean
+.PHONY: all venv cosim test calibration rf logic flow signoff zopt layout code-sweep crossings clean
 
 all: cosim
 
@@ -59,6 +59,9 @@ code-sweep: venv layout
 crossings: venv cosim layout
 	signoff sim design/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out $(BUILD)/crossings
 	$(PYTHON) -m design.crossings $(BUILD)/crossings > doc/crossings.md
+
+flow:
+	$(PYTHON) benches/flow.py
 
 clean:
 	rm -rf $(BUILD)
