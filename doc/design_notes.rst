@@ -383,12 +383,40 @@ The entries below come from runs on the extracted core (``signoff sim signoff/he
 as ``make layout`` draws it, C-only extraction) after the third cut of the copies was drawn.
 
 Calibrated gain 1.26 dB high at ff_cold
-   The calibration bench (``--corner ss_hot,ss_cold,ff_cold,tt_hot_reslow --samples 0``) lands at
+   The calibration bench (``--corner ss_hot,ss_cold,ff_cold,tt_hot_reslow --samples 0``) landed at
    code 9 at ff_cold, where the code sweep on the extracted core (``make code-sweep``) puts the
-   typical gain at code 6.9. The schematic of the same netlist landed at code 8 (+0.55 dB). The
-   other corners stay within 0.46 dB. The extracted core draws each finger as a device of its own,
-   which moves the balance against the copies by a code at the fast corner. Not mended; the row is
-   pending with this figure.
+   typical gain at code 6.9. The schematic of the same netlist landed at code 8 (+0.55 dB).
+
+   Cause: the kit's ff and ss models give a device's fingers a current that depends on how many
+   fingers the instance has. At the same bias and 5 um fingers, one finger written alone carries
+   5.2 % more current than a finger of a seven-finger instance at ff_cold, and 6.1 % less at
+   ss_cold; at tt the two agree (a scratch deck of single nfets through ``signoff sim``, nf of 1, 2,
+   4, 7, 8, 16 and 36). Magic extracts every finger of the drawn core as an instance of its own,
+   while the replica, which stays schematic, was written in seven-finger instances. On the extracted
+   core the replica therefore stood about 5 % weaker than M3 and its copy at ff_cold, and the
+   search ended a code high. On the schematic, where M3 (36 fingers), its copy (16) and the
+   replica (7) all have many fingers, the effect is under 1 %.
+
+   Fix: ``cells/cal_replica.py`` now writes every 5 um finger of the halves, their cascodes and the
+   cascode dummies as an instance of its own, each with a seventh of the seven-finger junctions, so
+   the replica follows the models the way the extracted stages do. ``benches/replica_balance.sp``
+   sums the halves over their 56 fingers each. The calibration bench on the extracted core
+   (``--samples 0``, one corner a run) now gives:
+
+   =============  ====  ==========  ===============
+   corner         code  error (dB)  before the fix
+   =============  ====  ==========  ===============
+   tt             11    0.00        0.00 (code 11)
+   ss_hot         12    +0.49       -0.46 (code 10)
+   ss_cold        7     +0.18       +0.18 (code 7)
+   ff_cold        8     +0.75       +1.26 (code 9)
+   tt_hot_reslow  18    -0.07       -0.07 (code 18)
+   =============  ====  ==========  ===============
+
+   The row cal_gain_error is met at the five corners. The residual at ff_cold is the PVT residual
+   of the third cut (the balance lands near code 8.4 where the typical gain needs 6.9), and the
+   replica's density at vb2 against M3's (row m3_density) still reads -8.9 % at ff_cold, which is
+   the square-root interpolation between the halves rather than the halves themselves.
 
 Noise figure over 5 dB on two mismatch samples at ss_hot
    The rf bench with 8 samples at ss_hot gives 4.72 to 5.09 dB, 4.96 dB without mismatch. The
