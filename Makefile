@@ -12,7 +12,7 @@ CORNERS := tt,ss_hot,ss_cold,ff_cold,tt_hot_reslow
 CROSSINGS := ss_cold_reslow,ff_hot_lowv_reshigh,ff_hot_lowv_reslow,tt_cold_highv,ss_hot_reslow
 BLOCK_BENCHES := stage1 stage2_chain replica_balance comparator startup bias_loop rf calibration
 
-.PHONY: all venv cosim test calibration rf logic flow signoff zopt layout code-sweep crossings clean
+.PHONY: all venv cosim test calibration rf logic flow signoff zopt layout code-sweep crossings datasheet clean
 
 all: cosim
 
@@ -62,6 +62,11 @@ crossings: venv cosim layout
 
 flow:
 	$(PYTHON) benches/flow.py
+
+# After signoff run on both configurations; RUN names that run in the datasheet and the README
+datasheet: venv
+	test -n "$(RUN)" || { echo "make datasheet RUN='the run that made the figures'" >&2; exit 1; }
+	$(PYTHON) -m design.datasheet $(BUILD)/signoff/heron/spec $(BUILD)/signoff/heron_core/spec "$(RUN)"
 
 clean:
 	rm -rf $(BUILD)
