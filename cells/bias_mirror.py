@@ -103,7 +103,7 @@ L = [
     "* vbsf, 40 I_half into the follower sink's diode, the same at every code",
     mos("xpf", "pf", "vgh", "vdd", "pfet", 2.8, 0.5, 40, "40 times xpha, 62.5 uA"),
     mos("xpfc", "vbsf", "vch", "pf", "pfet", 2.8, 0.5, 40),
-    mos("xn3", "vbsf", "vbsf", "vss", "nfet", 3, 0.25, 1, "one finger of the sink"),
+    mos("xn3", "vbsf", "vbsf", "vss", "nfet", 2, 0.5, 1, "one finger of the sink"),
     "",
     "* isf, 12 I_half. No cascode because the replica gate sits within 0.2 V of vdd at ss.",
     mos("xp6", "isf", "vgh", "vdd", "pfet", 2.8, 0.5, 12, "12 times xpha, 18.75 uA"),

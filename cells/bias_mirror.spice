@@ -89,7 +89,7 @@ xcch ihalf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF
 * vbsf, 40 I_half into the follower sink's diode, the same at every code
 xpf pf vgh vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=0.5 nf=40 ad=16.24 as=17.052 pd=123.6 ps=129.78  $ 40 times xpha, 62.5 uA
 xpfc vbsf vch pf vdd sky130_fd_pr__pfet_01v8 w=112 l=0.5 nf=40 ad=16.24 as=17.052 pd=123.6 ps=129.78
-xn3 vbsf vbsf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ one finger of the sink
+xn3 vbsf vbsf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one finger of the sink
 
 * isf, 12 I_half. No cascode because the replica gate sits within 0.2 V of vdd at ss.
 xp6 isf vgh vdd vdd sky130_fd_pr__pfet_01v8 w=33.6 l=0.5 nf=12 ad=4.872 as=5.684 pd=37.08 ps=43.26  $ 12 times xpha, 18.75 uA

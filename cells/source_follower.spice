@@ -13,7 +13,7 @@ xc6 g6 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, mirror noise ends near 
 * follower and sink
 xc5 d2 g5 sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, rf_out is set by the replica, not by stage 2
 xm5 vdd g5 rf_out vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=100 ad=29.3 as=29.3 pd=231 ps=231  $ 1.5 mA, 100 replica fingers
-xm6 rf_out g6 vss vss sky130_fd_pr__nfet_01v8 w=78 l=0.25 nf=26 ad=11.7 as=11.7 pd=88.8 ps=88.8  $ 26 times the vbsf diode, which sits at a higher Vds
+xm6 rf_out g6 vss vss sky130_fd_pr__nfet_01v8 w=52 l=0.5 nf=26 ad=7.54 as=8.12 pd=59.54 ps=64.12  $ 26 times the vbsf diode; L of 0.5 um halves its gm and so its noise at rf_out
 
 cw_g5 g5 vss 10f  $ wire estimate
 cw_vsr vsr vss 5f  $ wire estimate

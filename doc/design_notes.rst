@@ -418,10 +418,30 @@ Calibrated gain 1.26 dB high at ff_cold
    replica's density at vb2 against M3's (row m3_density) still reads -8.9 % at ff_cold, which is
    the square-root interpolation between the halves rather than the halves themselves.
 
-Noise figure over 5 dB on two mismatch samples at ss_hot
-   The rf bench with 8 samples at ss_hot gives 4.72 to 5.09 dB, 4.96 dB without mismatch. The
-   extracted core adds about 0.3 dB at ss_hot over the schematic (wiring on g1, s1 and mid), and
-   the search lands at code 10 there, one code under the typical gain. Not mended; listed.
+Noise figure over 5 dB on mismatch samples at ss_hot
+   The rf bench with 8 samples at ss_hot (``signoff sim signoff/heron.toml rf --corner ss_hot``,
+   extracted core) gave 4.72 to 5.09 dB, 4.96 dB without mismatch. The extracted core adds about
+   0.3 dB at ss_hot over the schematic (wiring on g1, s1 and mid). The spread follows the code that
+   each sample's search finds (9 to 13 at ss_hot), and each code lower costs about 0.14 dB.
+
+   The noise shares at 2.5 GHz and ss_hot put the follower at 13.5 % of the output noise, half of
+   it from the sink M6, whose noise current meets only 1/gm5 at rf_out. Attempts, each the same
+   bench with 8 samples at ss_hot:
+
+   ==============================================  =========  ==================  ==============
+   change                                          nominal    samples             over 5 dB
+   ==============================================  =========  ==================  ==============
+   none (replica in seven-finger instances)        4.96 dB    4.72 to 5.09 dB     2 of 8
+   replica written finger by finger                4.81 dB    4.53 to 5.06 dB     1 of 8
+   and sink M6 and its diode at L 0.5 um, W 2 um   4.72 dB    4.62 to 5.07 dB     2 of 8
+   ==============================================  =========  ==================  ==============
+
+   The longer sink halves gm6 at the same 1.5 mA (12.3 to 6.3 mS at ss_hot in a scratch deck of
+   the sink alone) and lowers the noise figure by 0.09 dB at ss_hot and 0.07 dB at tt (3.52 dB),
+   with rf_out at 0.52 V at tt. Its Vdsat rises to 0.33 V at ss_hot, still under rf_out. Each row
+   is a new netlist and so a new draw of the parts, and the highest sample stays at code 9 or 10.
+   What is left is the spread of the calibrated code, that is the replica's mismatch, so the row
+   stays pending with the figure of the last run.
 
 Crossings
    ``make crossings`` runs each block's shortest bench at five crossings (``doc/crossings.md``).
