@@ -8,11 +8,17 @@ CORNERS := tt,ss_hot,ss_cold,ff_cold,tt_hot_reslow
 CROSSINGS := ss_cold_reslow,ff_hot_lowv_reshigh,ff_hot_lowv_reslow,tt_cold_highv,ss_hot_reslow
 BLOCK_BENCHES := stage1 stage2_chain replica_balance comparator startup bias_loop rf calibration
 
-.PHONY: all cosim test calibration rf signoff zopt layout code-sweep crossings clean
+.PHONY: all cosim model test calibration rf signoff zopt layout code-sweep crossings model-records clean
 
-all: cosim
+all: cosim model
 
 cosim: $(COSIM)
+
+model: $(BUILD)/model/heron_lna.osdi
+
+$(BUILD)/model/heron_lna.osdi: model/heron_lna.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 $(COSIM): rtl/heron_cal.sv rtl/heron_cal_cosim.sv
 	mkdir -p $(dir $@)
@@ -45,6 +51,10 @@ code-sweep: layout
 crossings: cosim layout
 	signoff sim design/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out $(BUILD)/crossings
 	$(PYTHON) -m design.crossings $(BUILD)/crossings > doc/crossings.md
+
+model-records: layout
+	signoff sim signoff/heron.toml model --corner tt --samples 0 --out $(BUILD)/model_records
+	$(PYTHON) -m design.model_records $(BUILD)/model_records/spec/model/tt > doc/model_records.md
 
 clean:
 	rm -rf $(BUILD)
