@@ -25,8 +25,8 @@ LEVELS_DBM = np.arange(-40.0, 1.0, 1.0)
 TONE_STOP = 10e-9
 TONE_WINDOW = (5e-9, 10e-9)
 
-# Mismatch of the calibration, schematic runs at tt (the mismatch record, sections "Contributors"
-# and "Gain after calibration"). The replica line there holds the rounding, which is drawn apart here.
+# Schematic runs at tt of "Mismatch of the calibration", sections "Contributors" and "Gain after
+# calibration". The replica line there holds the rounding, which is drawn apart here.
 SAMPLES = 300
 SEED = 1
 FIXED_UNITS = 8
@@ -137,18 +137,19 @@ def report(folder):
         f"| input IP3 of the same run (two tones on the model) | {printed['iip3_dbm']:.1f} dBm |",
         f"| input IP3 from the transistors' single-tone fit | {printed['iip3_tone_dbm']:.1f} dBm |",
         "",
-        "The gain first rises with the input (stage 2's device expands) and then falls at the",
-        "saturation that the fit took from the transistors' compression at -16 dBm, so the P1dB is not",
-        "9.6 dB under the intercept as it would be for a pure cubic.",
+        "The gain first rises with the input, as the transistors' gain does (design notes, \"Model and",
+        "linearity\"), and then falls at the saturation that the fit took from the transistors'",
+        "compression at -16 dBm. The P1dB is therefore not 9.6 dB under the intercept, as it would be",
+        "for a pure cubic.",
         "",
         f"## Calibration error over {SAMPLES} mismatch samples",
         "",
         "Each sample draws the replica's density error, the comparator's trip error and a uniform",
         "rounding offset, moves the replica's balance by them, rounds it to a code, and reads the model's",
         "gain at 1.6 GHz at that code. The stage side adds M1's density error against M3's through",
-        "stage 1's share of the gain. The sigmas are those of the schematic mismatch runs at tt in the",
-        "mismatch record (sections \"Contributors\" and \"Gain after calibration\"), and the error is taken",
-        "about the model's gain at the nominal code.",
+        "stage 1's share of the gain. The sigmas are those of the schematic mismatch runs at tt in",
+        "\"Mismatch of the calibration\" (sections \"Contributors\" and \"Gain after calibration\"), and",
+        "the error is taken about the model's gain at the nominal code.",
         "",
         "| input | value |",
         "|---|---|",

@@ -760,3 +760,53 @@ g3 loaded by the coupling capacitor
 Bias copy on other fingers than M1
    Cause: the 1/32 copy of M1 had 3.75 um fingers, which the kit models with another bin. Fix: the
    copy is drawn in 5 um fingers among M1's, now the sixteen fingers of xi1.
+
+Model and linearity
+-------------------
+
+The entries below come from building the Verilog-A model and its bench. Unless an entry says
+otherwise, the figures are those of the model bench on the extracted core
+(``signoff sim signoff/heron.toml model --corner CORNER --samples 0``).
+
+IIP3 under -14 dBm at ff_cold
+   The model's two-tone intercept is -15.37 dBm at ff_cold, against -11.22 dBm at tt, -11.40 dBm
+   at ss_hot, -13.73 dBm at ss_cold and -7.63 dBm at tt_hot_reslow. The transistors expand before they compress: at ff_cold
+   the 2.4 GHz gain rises from 19.00 dB at -40 dBm to 19.33 dB at -26 dBm. A transient at the
+   stage nodes at ff_cold, code 9, places it in stage 2. From -40 to -26 dBm the gain from g3 to
+   d2 rises by 0.68 dB while the follower falls by 0.34 dB and stage 1 stays within 0.02 dB. M3
+   works near moderate inversion, where its third-order term expands. At ff_cold the calibrated
+   code is 9 and the gain is 19 dB, so the same input swings g3 further. The fitted cubic is
+   -114 /V^2 on the EMF there, against -44 /V^2 at tt. Four choices of the fit's levels give
+   -15.2 to -16.0 dBm at ff_cold, so the miss does not come from the fit. The circuit is unchanged
+   so far. The candidates are source degeneration of M3, or fewer fingers at the same current to
+   raise its overdrive, and either must be checked against the density rows and the calibration.
+
+Two real poles did not fit the response
+   Cause: above the band the gain falls faster than one pole, and shunt peaking holds it flat up
+   to 2.5 GHz, so the best quadratic in f^2 for 1/|H|^2 has complex roots. Fix: the model carries
+   a pole pair with a natural frequency and a quality factor (2.74 GHz and 1.08 at tt). Fitted
+   from 1.6 to 3.6 GHz, it is within 0.23 dB of the transistors at every code.
+
+Model gain 0.25 dB high at tt
+   Cause: with quadratics in the code, the pole pair's Q at code 11 came out at 1.094 against
+   1.077 from its own fit. Fix: cubics for the pole pair as for the gain. The error at tt is now
+   +0.13 dB.
+
+Intercept 1.5 dB optimistic from a straight-line fit
+   Cause: a line in A^2 through the tones at -40, -32 and -26 dBm took part of the onset of
+   compression into c3 (-9.7 dBm at tt, against -11.2 dBm from the two lowest levels alone). Fix:
+   four levels and a quadratic in A^2, so the fifth order has its own term.
+
+Model two-tone 0.9 dB off its own cubic
+   Cause: at 24 and 30 dB under the intercept the fitted saturation (vsat of 30 mV at rf_in) still
+   added fifth-order IM3, and at 34 and 40 dB it still read 0.29 dB high at tt_hot_reslow
+   (-7.58 dBm against -7.86 dBm from c3). Deeper levels then met the solver's floor: at 50 and 56 dB
+   under the intercept the IM3 slope read 1.4 with ngspice's tolerances at 1e-6. Fix: the two tones
+   run 44 and 50 dB under the intercept with reltol of 1e-8, and the model's intercept agrees with
+   its cubic within 0.02 dB (-7.85 dBm at tt_hot_reslow). The two 1 us runs take about 26 s.
+
+No saturation level for a compressive cubic
+   Cause: with the follower's sink a decade long (the planted fault), the transistors compress at
+   small signal but expand in fifth order, so every curve of the model's family compresses harder
+   at -16 dBm than the transistors. Fix: the fit takes the plain tanh (vsat = 1/sqrt(3 c3)) there,
+   and the bench prints both compressions at -16 dBm so that the miss is seen.

@@ -25,7 +25,8 @@ network and the rest stay schematic.
 
 Every figure below comes from `signoff run signoff/heron.toml` on a clean clone (the CI run of this
 version), with the drawn core extracted (C only) and every other block as its schematic, at the five
-corners of the specification, unless the line says otherwise. Nothing here comes from the model yet.
+corners of the specification, unless the line says otherwise. The two model rows come from the
+model bench run alone at each corner with `signoff sim` (model fitted on the extracted core).
 Limits are the specification's; the project's own rows are marked.
 
 | figure | limit | tt | worst corner |
@@ -46,6 +47,8 @@ Limits are the specification's; the project's own rows are marked.
 | error at the reset code 16 (calibration, reported) | none | +1.65 dB | +3.75 dB (ff_cold) |
 | power at tt, 1.8 V, 27 C (calibration) | at most 18 mW | 15.6 mW | 17.2 mW, highest of 8 samples |
 | M1's current density against M3's (rf, project row) | within 3 % | +1.3 % | +2.1 % (ss_hot) |
+| input IP3 at 2.4 GHz, 1 MHz spacing (model) | at least -14 dBm | -11.2 dBm | -15.4 dBm (ff_cold), open |
+| model gain less transistor gain at 2.4 GHz (model) | within 0.5 dB | +0.13 dB | +0.17 dB (tt_hot_reslow) |
 
 The calibrated code is 11 at tt, 10 at ss_hot, 7 at ss_cold, 9 at ff_cold and 18 at tt_hot_reslow.
 One code moves the gain by 0.5 to 0.65 dB, and at ff_cold the search lands about two codes above
@@ -59,7 +62,7 @@ Rows that are not met are printed by CI from `signoff/pending`, with their best 
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with numpy, pytest and
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, OpenVAF (for the Verilog-A model), Python 3 with numpy, pytest and
 KLayout's Python module (`klayout`, for the layout script), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the
 project's machines. `signoff run` prints its verdict on the last line, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -73,7 +76,7 @@ bash .ci/run        # what CI runs: builds, tests, signs off every configuration
 
 `make test` runs the Python tests alone, `make rf` the rf bench at tt (after `make layout`, since
 the rf bench probes the extracted core's inner nets), and `make zopt` renews the noise-parameter
-table and Smith chart in `doc/`. `make code-sweep` and `make crossings` renew the records in `doc/`.
+table and Smith chart in `doc/`. `make code-sweep`, `make crossings` and `make model-records` renew the records in `doc/`.
 The block benches (stage1, stage2_chain, replica_balance and comparator) run one at a time, for
 example `signoff sim signoff/heron.toml replica_balance --corner ss_cold`.
 
@@ -85,6 +88,29 @@ heron_core` gives the LVS match in seconds. `doc/heron_core_layout.png` shows th
 On the extracted core one rf run at tt takes about 40 s of CPU and one calibration run at tt about
 160 s (one thread each, `signoff sim` on this machine). The whole spec check of `signoff run
 signoff/heron.toml` took 1250 s on 8 cores, and the CI run about 25 minutes in all.
+
+## Model
+
+`model/heron_lna.va` is a Verilog-A model of the whole amplifier from rf_in to rf_out, compiled by
+OpenVAF (`make model`) and run in ngspice as an OSDI device. It carries the input resistance, the
+gain and a pole pair against the bias code, white output noise, and a cubic term under a tanh
+saturation, with one parameter set for each corner. "Verilog-A model of heron_lna" in `doc/` gives
+its equations, parameters, conventions and results at each corner.
+
+The command bench `model` fits it at the corner that it runs. On the transistors, with the
+extracted core and the mixer gates on rf_out, it searches the code on the replica as the rf bench
+does, then runs .ac at codes 0, 8, 16, 24 and 31 and at the calibrated code, .noise at the
+calibrated code, and single tones at 2.4 GHz from -40 to -16 dBm. `heron/model_fit.py` fits a pole
+pair to each code's response and cubics in the code through them, c3 from the tones' gain, the
+saturation from the top tone, and the noise ahead of the poles. The bench writes the parameters to
+`model_parameters.csv` in its run folder, compiles the model there, and runs it: .ac and .noise at
+2.4 GHz and two tones at 2.400 and 2.401 GHz for the intercept. It prints `iip3_dbm` and
+`gain_error_db` (model less transistors at 2.4 GHz) with the fitted figures beside them.
+
+```
+signoff sim signoff/heron.toml model --corner tt --samples 0    # about 130 s of one CPU
+make model-records                                              # compression and calibration error on the model
+```
 
 ## Ports of `heron_lna`
 
@@ -107,12 +133,13 @@ signoff/heron.toml` took 1250 s on 8 cores, and the CI run about 25 minutes in a
 | `cells/` | one block a file, hand-written SPICE (`bias_dac`, `bias_mirror` and `cal_replica` are typed out by the script of the same name) |
 | `layout/` | the `klayout.db` script of the drawn core and its snapshot |
 | `rtl/` | `heron_cal.sv`, the SAR, and its d_cosim wrapper |
-| `benches/` | ngspice decks: rf, calibration, comparator, start-up, block benches; the bias_loop command bench |
-| `heron/` | measurements: noise figure, gain, K and Delta, worst-case picks, tone amplitude, noise shares, loop gain |
+| `benches/` | ngspice decks: rf, calibration, comparator, start-up, block benches; the bias_loop and model command benches |
+| `model/` | the Verilog-A model of `heron_lna` |
+| `heron/` | measurements: noise figure, gain, K and Delta, worst-case picks, tone amplitude, noise shares, loop gain, the model's fit |
 | `design/` | noise-parameter extraction, input-network sizing, the crossings configuration and the record tables |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their decks in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review, design notes, Zopt table and chart, mismatch record, code sweep, crossings, layout snapshot |
+| `doc/` | design review, design notes, Zopt table and chart, mismatch record, code sweep, crossings, layout snapshot, the model and its records |
 
 The technique follows L. Daniel and M. Terrovitis, "A Broadband Low-Noise-Amplifier" (sections 2.2,
 3 and 3.1): the noise parameters of the input device are extracted from .noise runs at several

@@ -1,0 +1,77 @@
+# Verilog-A model of heron_lna
+
+`model/heron_lna.va` is a behavioural two-port from rf_in to rf_out, compiled by OpenVAF and loaded
+into ngspice as an OSDI device. It carries the amplifier's gain and pole pair against the bias code,
+its output noise, and a cubic term with a saturation above it. Every parameter is an instance
+parameter, and the model bench (`benches/model.py`) fits one set at the corner that it runs, from
+transistor runs of the whole heron_lna with the extracted core at that corner.
+
+## Equations
+
+With x = V(rf_in) and u = (code - 16)/16:
+
+| quantity | equation |
+|---|---|
+| input | I(rf_in) = x / rin |
+| gain from rf_in | a1 = 10^((gain0 + gain1 u + gain2 u^2 + gain3 u^3) / 20) |
+| first stage | stage = a1 vsat tanh((x + k x^3) / vsat), with k = 1/(3 vsat^2) - c3 |
+| pole pair | pole'' / w0^2 + pole' / (qpole w0) + pole = stage, w0 = 2 pi fpole |
+| output | I(rf_out) = (V(rf_out) - pole) / rout |
+| noise | white noise of density `noise` on the stage node, shaped by the pole pair |
+
+fpole and qpole are cubics in u like the gain (fpole0 to fpole3, qpole0 to qpole3). The inner cubic k
+is chosen so that the first stage is exactly a1 (x - c3 x^3) at small signal, so a3 = a1 c3 and a
+positive c3 compresses. The pole pair is two internal nodes with `ddt`, because OpenVAF has no
+discrete-time functions that work.
+
+## Fit
+
+| parameters | taken from |
+|---|---|
+| code | the replica search of the rf bench, run in the same deck |
+| rin | the real part of the transistors' input impedance at 2.4 GHz at that code |
+| gain, fpole, qpole | .ac at codes 0, 8, 16, 24 and 31: a pole pair fitted to 2 Vout/Vemf from 1.6 to 3.6 GHz at each code, then cubics in u through the five codes |
+| c3 | single tones at 2.4 GHz of -40, -35, -30 and -26 dBm: the fundamental's gain is a1 (1 - 3/4 c3 A^2 - 5/8 c5 A^4), fitted as a quadratic in A^2 |
+| vsat | the tone at -16 dBm, where the transistors compress by about 1.5 dB |
+| noise | the output noise of .noise at 2.4 GHz over the pole pair's gain there |
+| rout | 1 ohm, not fitted |
+
+The gain of the pole-pair fit is converted from the EMF to rf_in through rin, so that the model
+between a 50 ohm source and an open rf_out gives the rf bench's 2 Vout/Vemf. The transistor runs
+have the mixer gates on rf_out, so the model stands for the amplifier with its load and is used
+with nothing more on rf_out. c3 and vsat are fitted on the EMF and converted to rf_in in the same way.
+
+The fit tells the model nothing about the band's lower edge. The input network rolls the gain off
+below 0.8 GHz, and the model holds its flat gain down to DC, so it is used from mid-band upward.
+c3, vsat and the noise are fitted at the calibrated code only.
+
+## Conventions
+
+Input power is the available power of the 50 ohm source, P = A^2 / (8 x 50 ohm) for an EMF of
+amplitude A, and a two-tone level is the power of each tone. The input IP3 is the level at which
+lines of slope 1 through the fundamentals and of slope 3 through the larger IM3 product cross. The
+tones lie at 2.400 and 2.401 GHz and are read over 1 us on the model at two levels, 50 and 44 dB
+under the intercept that the single-tone fit predicts, where the model's fifth order no longer
+counts. The bench fails if the two levels do not show
+the slopes 1 and 3 within 0.15 and 0.45.
+
+## Results
+
+Model bench at each corner, model fitted on the extracted core (`signoff sim signoff/heron.toml
+model --corner CORNER --samples 0`). The transistor gain and noise figure are those of the same
+run at 2.4 GHz; the IIP3 is the model's two-tone figure.
+
+| corner | code | transistor gain | model gain | error | fpole | qpole | NF, transistors / model | IIP3 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 11 | 16.78 dB | 16.92 dB | +0.13 dB | 2.74 GHz | 1.08 | 3.42 / 3.34 dB | -11.2 dBm |
+| ss_hot | 10 | 15.19 dB | 15.27 dB | +0.09 dB | 2.53 GHz | 0.96 | 4.71 / 4.65 dB | -11.4 dBm |
+| ss_cold | 7 | 16.13 dB | 16.01 dB | -0.12 dB | 2.57 GHz | 1.00 | 3.15 / 3.21 dB | -13.7 dBm |
+| ff_cold | 9 | 18.98 dB | 18.98 dB | -0.00 dB | 2.92 GHz | 1.24 | 2.18 / 2.18 dB | -15.4 dBm, under the specification's -14 dBm |
+| tt_hot_reslow | 18 | 17.61 dB | 17.77 dB | +0.17 dB | 2.81 GHz | 1.24 | 3.65 / 3.56 dB | -7.6 dBm |
+
+The gain agrees within 0.5 dB at every corner. The intercept misses at ff_cold, where stage 2
+expands (design notes, "Model and linearity"). One run takes about 130 s of one CPU, most of it in
+the transistors' tones.
+
+`make model-records` sweeps the model to compression and runs the calibration error over 300
+mismatch samples on it, and writes them to "Model records".
