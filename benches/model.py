@@ -225,7 +225,7 @@ def main():
         print(f"code = {code}")
         for name, value in figures.items():
             print(f"{name} = {value:.4f}")
-    except (MeasurementError, FitError, OSError, subprocess.TimeoutExpired) as error:
+    except (MeasurementError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
     return 0
