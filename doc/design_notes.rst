@@ -777,7 +777,9 @@ IIP3 under -14 dBm at ff_cold
    works near moderate inversion, where its third-order term expands. At ff_cold the calibrated
    code is 9 and the gain is 19 dB, so the same input swings g3 further. The fitted cubic is
    -114 /V^2 on the EMF there, against -44 /V^2 at tt. Four choices of the fit's levels give
-   -15.2 to -16.0 dBm at ff_cold, so the miss does not come from the fit. The circuit is unchanged
+   -15.2 to -16.0 dBm at ff_cold, so the miss does not come from the fit. The schematic core (the same
+   bench with ``--schematic``) gives -18.44 dBm at ff_cold at code 8, so the miss is not an effect
+   of the layout. The circuit is unchanged
    so far. The candidates are source degeneration of M3, or fewer fingers at the same current to
    raise its overdrive, and either must be checked against the density rows and the calibration.
 

@@ -17,22 +17,22 @@ With x = V(rf_in) and u = (code - 16)/16:
 | first stage | stage = a1 vsat tanh((x + k x^3) / vsat), with k = 1/(3 vsat^2) - c3 |
 | pole pair | pole'' / w0^2 + pole' / (qpole w0) + pole = stage, w0 = 2 pi fpole |
 | output | I(rf_out) = (V(rf_out) - pole) / rout |
-| noise | white noise of density `noise` on the stage node, shaped by the pole pair |
+| noise | white noise of density `noise` (V/sqrt(Hz)) on the stage node, shaped by the pole pair |
 
 fpole and qpole are cubics in u like the gain (fpole0 to fpole3, qpole0 to qpole3). The inner cubic k
 is chosen so that the first stage is exactly a1 (x - c3 x^3) at small signal, so a3 = a1 c3 and a
-positive c3 compresses. The pole pair is two internal nodes with `ddt`, because OpenVAF has no
-discrete-time functions that work.
+positive c3 compresses. The pole pair is two internal nodes with `ddt`, since OpenVAF compiles the
+delay and discrete-time functions but evaluates them wrongly.
 
 ## Fit
 
 | parameters | taken from |
 |---|---|
-| code | the replica search of the rf bench, run in the same deck |
+| code | the replica search, made as in the rf bench in the bench's own deck |
 | rin | the real part of the transistors' input impedance at 2.4 GHz at that code |
 | gain, fpole, qpole | .ac at codes 0, 8, 16, 24 and 31: a pole pair fitted to 2 Vout/Vemf from 1.6 to 3.6 GHz at each code, then cubics in u through the five codes |
 | c3 | single tones at 2.4 GHz of -40, -35, -30 and -26 dBm: the fundamental's gain is a1 (1 - 3/4 c3 A^2 - 5/8 c5 A^4), fitted as a quadratic in A^2 |
-| vsat | the tone at -16 dBm, where the transistors compress by about 1.5 dB |
+| vsat | the tone at -16 dBm, where the transistors compress by 1.4 to 2.9 dB at the five corners |
 | noise | the output noise of .noise at 2.4 GHz over the pole pair's gain there |
 | rout | 1 ohm, not fitted |
 
