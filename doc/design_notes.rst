@@ -769,19 +769,19 @@ otherwise, the figures are those of the model bench on the extracted core
 (``signoff sim signoff/heron.toml model --corner CORNER --samples 0``).
 
 IIP3 under -14 dBm at ff_cold
-   The model's two-tone intercept is -15.37 dBm at ff_cold, against -11.22 dBm at tt, -11.40 dBm
-   at ss_hot, -13.73 dBm at ss_cold and -7.63 dBm at tt_hot_reslow. The transistors expand before they compress: at ff_cold
-   the 2.4 GHz gain rises from 19.00 dB at -40 dBm to 19.33 dB at -26 dBm. A transient at the
-   stage nodes at ff_cold, code 9, places it in stage 2. From -40 to -26 dBm the gain from g3 to
-   d2 rises by 0.68 dB while the follower falls by 0.34 dB and stage 1 stays within 0.02 dB. M3
-   works near moderate inversion, where its third-order term expands. At ff_cold the calibrated
-   code is 9 and the gain is 19 dB, so the same input swings g3 further. The fitted cubic is
-   -114 /V^2 on the EMF there, against -44 /V^2 at tt. Four choices of the fit's levels give
-   -15.2 to -16.0 dBm at ff_cold, so the miss does not come from the fit. The schematic core (the same
-   bench with ``--schematic``) gives -18.44 dBm at ff_cold at code 8, so the miss is not an effect
-   of the layout. The circuit is unchanged
-   so far. The candidates are source degeneration of M3, or fewer fingers at the same current to
-   raise its overdrive, and either must be checked against the density rows and the calibration.
+   The model's two-tone intercept is -15.37 dBm at ff_cold, against -11.22 dBm at tt, -11.40 dBm at
+   ss_hot, -13.73 dBm at ss_cold and -7.63 dBm at tt_hot_reslow. The transistors expand before they
+   compress: at ff_cold the 2.4 GHz gain rises from 19.00 dB at -40 dBm to 19.33 dB at -26 dBm. A
+   transient at the stage nodes at ff_cold, code 9, places it in stage 2. From -40 to -26 dBm the
+   gain from g3 to d2 rises by 0.68 dB while the follower falls by 0.34 dB and stage 1 stays within
+   0.02 dB. M3 works near moderate inversion, where its third-order term expands. At ff_cold the
+   calibrated code is 9 and the gain is 19 dB, so the same input swings g3 further. The fitted cubic
+   is -114 /V^2 on the EMF there, against -44 /V^2 at tt. Four choices of the fit's levels give
+   -15.2 to -16.0 dBm at ff_cold, so the miss does not come from the fit. The schematic core (the
+   same bench with ``--schematic``) gives -18.44 dBm at ff_cold at code 8, so the miss is not an
+   effect of the layout. The circuit is unchanged so far. The candidates are source degeneration of
+   M3, or fewer fingers at the same current to raise its overdrive, and either must be checked
+   against the density rows and the calibration.
 
 Two real poles did not fit the response
    Cause: above the band the gain falls faster than one pole, and shunt peaking holds it flat up
