@@ -12,9 +12,9 @@ CORNERS := tt,ss_hot,ss_cold,ff_cold,tt_hot_reslow
 CROSSINGS := ss_cold_reslow,ff_hot_lowv_reshigh,ff_hot_lowv_reslow,tt_cold_highv,ss_hot_reslow
 BLOCK_BENCHES := stage1 stage2_chain replica_balance comparator startup bias_loop rf calibration
 
-.PHONY: all venv cosim test calibration rf logic flow signoff zopt layout code-sweep crossings datasheet clean
+.PHONY: all venv cosim model test calibration rf logic flow signoff zopt layout code-sweep crossings model-records datasheet clean
 
-all: cosim
+all: cosim model
 
 venv: $(VENV)/installed
 
@@ -24,6 +24,12 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 cosim: $(COSIM)
+
+model: $(BUILD)/model/heron_lna.osdi
+
+$(BUILD)/model/heron_lna.osdi: model/heron_lna.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 $(COSIM): rtl/heron_cal.sv rtl/heron_cal_cosim.sv
 	mkdir -p $(dir $@)
@@ -62,6 +68,10 @@ crossings: venv cosim layout
 
 flow:
 	$(PYTHON) benches/flow.py
+
+model-records: venv layout
+	signoff sim signoff/heron.toml model --corner tt --samples 0 --out $(BUILD)/model_records
+	$(PYTHON) -m design.model_records $(BUILD)/model_records/spec/model/tt > doc/model_records.md
 
 # After signoff run on both configurations; RUN names that run in the datasheet and the README
 datasheet: venv
