@@ -15,12 +15,13 @@ sys.path.insert(0, str(ROOT))
 from heron.data import MeasurementError, read_columns  # noqa: E402
 from heron.loop_probe import insert, loop_gain, phase_margin  # noqa: E402
 
-# Each loop is broken at the gate of the device that its amplifier drives
+# Each loop is broken at the gate of the device that its amplifier drives. The M3 copy shares its
+# source with M3, whose gate follows vb2 too, so that loop is broken at its driver's drain instead.
 LOOPS = [
-    ("ib", "xnf"),
-    ("ihalf", "xnfh"),
-    ("m1copy", "xi1"),
-    ("m3copy", "xi3"),
+    ("ib", "xnf", "gate"),
+    ("ihalf", "xnfh", "gate"),
+    ("m1copy", "xi1", "gate"),
+    ("m3copy", "xo3", "drain"),
 ]
 
 # Codes at the ends and the reset code, the replica on where its gates load vb2
@@ -41,13 +42,13 @@ def deck(header, netlist_text):
     """The deck text and the netlist with every loop's probe in place."""
     schematic = "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in ("heron_core", "bias_mirror"))
     probes = []
-    for probe, device in LOOPS:
+    for probe, device, terminal in LOOPS:
         netlist_text, holder, forward, _, source = insert(
-            netlist_text, probe, "heron_core", "bias_mirror", "xmirror", device, "gate", schematic)
+            netlist_text, probe, "heron_core", "bias_mirror", "xmirror", device, terminal, schematic)
         path = "xdut.xcore.xmirror" if holder == "bias_mirror" else "xdut.xcore"
         probes.append((probe, f"{path}.{forward}", f"v.{path}.{source}"))
 
-    params = " ".join(f"vac_{probe}=0 iac_{probe}=0" for probe, _ in LOOPS)
+    params = " ".join(f"vac_{probe}=0 iac_{probe}=0" for probe, _, _ in LOOPS)
     control = [".control", "set num_threads=1"]
     for condition, code, searching in CONDITIONS:
         for probe, forward, source in probes:
@@ -88,7 +89,7 @@ def main():
 
         least = None
         for condition, _, _ in CONDITIONS:
-            for probe, _ in LOOPS:
+            for probe, _, terminal in LOOPS:
                 stem = f"{probe}_{condition}"
                 # the series source holds the driving side 1 V below the device side
                 frequency, (forward,) = read_columns(folder / f"{stem}_v.txt", 1, complex_values=True)
@@ -96,7 +97,7 @@ def main():
                 current_frequency, (current,) = read_columns(folder / f"{stem}_i.txt", 1, complex_values=True)
                 if len(current_frequency) != len(frequency):
                     raise MeasurementError(f"{stem}: the two runs have different sweeps")
-                margin, crossover = phase_margin(frequency, loop_gain(back, forward, current))
+                margin, crossover = phase_margin(frequency, loop_gain(back, forward, current, terminal == "drain"))
                 print(f"{stem}_phase_margin_deg = {margin:.2f}")
                 print(f"{stem}_crossover_mhz = {crossover / 1e6:.4g}")
                 least = margin if least is None else min(least, margin)

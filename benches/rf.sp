@@ -91,7 +91,7 @@ echo "supply_ma = $&supply_ma"
 let m1_ua = 1e6*i(l.xdut.xls.l1)
 let m1_vds = v(xdut.xcore.xstage1_mid) - v(xdut.s1)
 let m3_ua = 1e6*i(l.xdut.xlpk.l1)
-let m3_vds = v(xdut.xcore.xstage2_n3)
+let m3_vds = v(xdut.xcore.xstage2_n3) - v(xdut.s2)
 wrdata stages.txt m1_ua m1_vds m3_ua m3_vds
 
 ac lin 171 0.8e9 2.5e9

@@ -12,10 +12,11 @@ vsrc src 0 dc {vdd} ac 1
 lr1 src pk1 5n
 r1 pk1 d1 80 noisy=0
 
-xs2 d1 d2 pk vb2 vdd 0 lna_stage2
+xs2 d1 d2 pk s2 vb2 vdd 0 lna_stage2
 xlpk pk d2 coil l={lpk}
+xls2 s2 0 coil l=1n
 xsf d2 rf_out vbsf isf vdd 0 source_follower
-xbm ib ihalf vb1 vb2 vbsf isf vdd 0 bias_mirror
+xbm ib ihalf vb1 vb2 s2 vbsf isf vdd 0 bias_mirror
 xml rf_out 0 mixer_load
 
 .options sparse

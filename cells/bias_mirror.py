@@ -29,10 +29,12 @@ def mirror(name, out, units, note):
     ]
 
 
-def stage_copy(tag, gate, input_fingers, cascode_fingers, target, cascode_note, strips=0, loaded=False):
+def stage_copy(tag, gate, input_fingers, cascode_fingers, target, cascode_note, strips=0, loaded=False,
+               shared_source=None):
     """A scaled stage whose gate the local loop drives until it takes the pfet copy's current."""
     x, mid, tail, fold = f"x{tag}", f"m{tag}", f"t{tag}", f"a{tag}"
-    source = f"s{tag}" if strips else "vss"
+    source = f"s{tag}" if strips else shared_source or "vss"
+    shared = [f"* The copy's source is {target}'s own, above the coil, so both take the coil's DC drop."] if shared_source else []
     degeneration = []
     if strips:
         degeneration = [f"* {strips} unit strips in parallel, 12 times the 0.5 ohm of Ls, give the copy M1's 3 mV of source drop."]
@@ -62,6 +64,7 @@ def stage_copy(tag, gate, input_fingers, cascode_fingers, target, cascode_note, 
         f"* {target} copy, its cascode drain x{tag} held at vr by the loop",
         *mirror(tag, x, COPY_UNITS, f"{COPY_UNITS} units, {COPY_UNITS}/8 I_B"),
         mos(f"xc{tag}", x, "vdd", mid, "nfet", 5, 0.15, cascode_fingers, cascode_note),
+        *shared,
         mos(f"xi{tag}", mid, gate, source, "nfet", 5, 0.15, input_fingers, f"input copy in 5 um fingers, same Vds as {target}"),
         *degeneration,
         "* loop amplifier: x rises, the pair steers more current into the gate diode",
@@ -75,7 +78,7 @@ def stage_copy(tag, gate, input_fingers, cascode_fingers, target, cascode_note, 
 L = [
     "* Cascode pfet mirrors from the DAC outputs to the stage copies and the follower",
     "* Typed out by cells/bias_mirror.py; edit the script, not this file.",
-    ".subckt bias_mirror ib ihalf vb1 vb2 vbsf isf vdd vss",
+    ".subckt bias_mirror ib ihalf vb1 vb2 s2 vbsf isf vdd vss",
     "",
     "* I_B input, level-shifted diode",
     "* The diode is closed through the xnf follower so that ib sits one nfet Vgs above the",
@@ -91,7 +94,8 @@ L = [
     res("xvt", "vdd", "vr", 0.35, 21),
     res("xvb", "vr", "vss", 0.35, 66.5),
     *stage_copy("1", "vb1", 16, 4, "M1", "M2 copy at M2's density, gate at vdd", strips=28),
-    *stage_copy("3", "vb2", 16, 8, "M3", "M4 copy, gate at vdd, 8 fingers against 4 at M4's density to make up for its lower Vds", loaded=True),
+    *stage_copy("3", "vb2", 16, 8, "M3", "M4 copy, gate at vdd, 8 fingers against 4 at M4's density to make up for its lower Vds", loaded=True,
+               shared_source="s2"),
     "",
     "* I_half input, level-shifted diode",
     mos("xpha", "ihalf", "vgh", "vdd", "pfet", 2.8, 0.5, 1, "low density for a small Vdsat in xp6"),

@@ -1,6 +1,6 @@
 * Cascode pfet mirrors from the DAC outputs to the stage copies and the follower
 * Typed out by cells/bias_mirror.py; edit the script, not this file.
-.subckt bias_mirror ib ihalf vb1 vb2 vbsf isf vdd vss
+.subckt bias_mirror ib ihalf vb1 vb2 s2 vbsf isf vdd vss
 
 * I_B input, level-shifted diode
 * The diode is closed through the xnf follower so that ib sits one nfet Vgs above the
@@ -66,7 +66,8 @@ xk1_3 x1 vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xp3 p3 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98  $ 60 units, 60/8 I_B
 xp3c x3 vcp p3 vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98
 xc3 x3 vdd m3 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ M4 copy, gate at vdd, 8 fingers against 4 at M4's density to make up for its lower Vds
-xi3 m3 vb2 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22  $ input copy in 5 um fingers, same Vds as M3
+* The copy's source is M3's own, above the coil, so both take the coil's DC drop.
+xi3 m3 vb2 s2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22  $ input copy in 5 um fingers, same Vds as M3
 * loop amplifier: x rises, the pair steers more current into the gate diode
 xr3 vdd vr t3 vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs3 a3 x3 t3 vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long pair, whose large Vgs keeps the tail below the fold node at ss_cold

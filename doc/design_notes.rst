@@ -827,9 +827,23 @@ IIP3 under -14 dBm at ff_cold
    is -114 /V^2 on the EMF there, against -44 /V^2 at tt. Four choices of the fit's levels give
    -15.2 to -16.0 dBm at ff_cold, so the miss does not come from the fit. The schematic core (the
    same bench with ``--schematic``) gives -18.44 dBm at ff_cold at code 8, so the miss is not an
-   effect of the layout. The circuit is unchanged so far. The candidates are source degeneration of
-   M3, or fewer fingers at the same current to raise its overdrive, and either must be checked
-   against the density rows and the calibration.
+   effect of the layout. Fixed by the source coil of the next entry.
+
+Source coil Ls2 under M3 for the intercept
+   The miss above grew to -16.37 dBm at ff_cold (code 8) once the replica was written finger by
+   finger and the follower's sink went to L 0.5 um, and to -18.95 dBm on the schematic core. Fix:
+   M3's source leaves the core through a new port s2 and a 1 nH coil to vss (Ls2, outside the
+   core, Q of 10 like the others). At 2.4 GHz it gives gm3 omega Ls2 of about 0.4 of series
+   feedback, which takes most of M3's expansion out. Attempts, the model bench at ff_cold with
+   ``--schematic`` (code 7), were 0.5 nH (-15.84 dBm, 0.38 dB less gain at 2.4 GHz) and 1 nH
+   (-8.11 dBm, 0.88 dB less gain). With 1 nH on the extracted core the intercept is -9.56 dBm at
+   ff_cold, and on the schematic +3.3 dBm at tt and -4.5 dBm at ss_hot. The rf bench on the
+   extracted core gives 0.04 dB more noise figure (3.56 dB at tt, 4.75 dB at ss_hot) and 0.6 dB
+   less gain at the top of the band.
+
+   The coil's 0.5 ohm of series resistance dropped M3's current by about 1 % against its copy, and
+   the row m1_density read 2.93 % at ss_hot. The copy's source now sits on s2 beside M3's, so both
+   take the same drop through the coil.
 
 Two real poles did not fit the response
    Cause: above the band the gain falls faster than one pole, and shunt peaking holds it flat up

@@ -21,6 +21,7 @@ GROUPS = [
     ("m4", ["xdut.xcore.xstage2.xm4."]),
     ("r2", ["xdut.xcore.xstage2.xr2"]),
     ("lpk", ["xdut.xlpk."]),
+    ("ls2", ["xdut.xls2."]),
     ("follower", ["xdut.xfollower."]),
     ("bias", ["xdut.xcore.xmirror.", "xdut.xcore.xstage1.xrb.", "xdut.xcore.xstage2.xr3.", "xdut.xdac.",
               "xdut.xreplica.", "xdut.xcomparator.", "xdut.xbuf"]),

@@ -14,14 +14,20 @@ from heron.data import MeasurementError
 MOS_TERMINALS = {"drain": 0, "gate": 1, "source": 2, "body": 3}
 
 
-def loop_gain(v_return, v_forward, i_probe):
+def loop_gain(v_return, v_forward, i_probe, at_driver=False):
     """T from the voltage run (v_return on the driving side, v_forward on the device side) and the
-    current of the series source in the current run (1 A injected into the driving side)."""
+    current of the series source in the current run (1 A injected into the driving side).
+
+    With at_driver the probe sits at the output of the loop's driver, whose terminal is then the
+    device side: the loop runs from the other side round to it, so both ratios turn over.
+    """
     v_return, v_forward, i_probe = (np.asarray(x, dtype=complex) for x in (v_return, v_forward, i_probe))
     if np.any(v_forward == 0) or np.any(i_probe == 0):
         raise MeasurementError("the probe saw no signal; is it in the loop?")
     tv = -v_return / v_forward
     ti = -(1 + i_probe) / i_probe
+    if at_driver:
+        tv, ti = 1 / tv, 1 / ti
     return (tv * ti - 1) / (tv + ti + 2)
 
 

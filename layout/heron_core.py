@@ -7,10 +7,10 @@ import klayout.db as db
 FETS = {
     "m1": ("n", "mid", "g1", "s1", 5.0, 0.15, 192),
     "m2": ("n", "d1", "vdd", "mid", 5.0, 0.15, 48),
-    "m3": ("n", "n3", "g3", "vss", 5.0, 0.15, 36),
+    "m3": ("n", "n3", "g3", "s2", 5.0, 0.15, 36),
     "m4": ("n", "d2", "vdd", "n3", 5.0, 0.15, 9),
     "i1": ("n", "copy1", "vb1", "source1", 5.0, 0.15, 16),
-    "i3": ("n", "copy3", "vb2", "vss", 5.0, 0.15, 16),
+    "i3": ("n", "copy3", "vb2", "s2", 5.0, 0.15, 16),
     "cas1": ("n", "x1", "vdd", "copy1", 5.0, 0.15, 4),
     "cas3": ("n", "x3", "vdd", "copy3", 5.0, 0.15, 8),
     "nf": ("n", "vdd", "ib", "vgp", 5.0, 0.15, 4),
@@ -109,7 +109,7 @@ DEFAULT_STUBS = (1, 1, 1, 0.4)
 # mostly pass each other; an empty track keeps g1 away from the second stage.
 TRACKS = [
     ("vss", 4.0, "a"), ("vdd", 2.0, "a"), ("mid", 2.5), ("s1", 2.5), ("g1", 0.6), (None, 1.0),
-    ("n3", 0.6), ("d2", 0.8), ("pk", 0.8), ("pk1", 2.5), ("source1", 0.6), ("copy1", 0.6),
+    ("n3", 0.6), ("s2", 2.0), ("d2", 0.8), ("pk", 0.8), ("pk1", 2.5), ("source1", 0.6), ("copy1", 0.6),
     ("copy3", 0.6), ("vr", 0.6), ("t1", 0.6), ("t3", 0.6), ("d1", 2.5), ("vb1", 0.6), ("vb2", 0.6),
     ("g3", 0.6), ("a1", 0.6), ("a3", 0.6), ("vbsf", 0.6), ("vch", 0.6), ("vcp", 0.6),
     ("vgh", 0.6), ("vgp", 0.6), ("ihalf", 0.6), ("ib", 0.6), ("x1", 0.6), ("x3", 0.6),
@@ -118,7 +118,7 @@ TRACKS = [
 JOINT_SIDES = {"vss": "left", "vdd": "right"}   # where the two tracks of a net are joined
 PORT_SIDES = {
     "g1": "left", "s1": "left", "vss": "left", "vdd": "left",
-    "d2": "right", "pk": "right", "pk1": "right", "ib": "right", "ihalf": "right", "vbsf": "right",
+    "d2": "right", "s2": "right", "pk": "right", "pk1": "right", "ib": "right", "ihalf": "right", "vbsf": "right",
     "isf": "right", "vb2": "right",
 }
 

@@ -95,3 +95,17 @@ def test_a_missing_device_fails():
                "loop", "top", "block", "xblock", "xamp", "gate", SCHEMATIC)
     with pytest.raises(MeasurementError, match="no subcircuit top"):
         insert("* empty\n", "loop", "top", "block", "xblock", "xamp", "gate", SCHEMATIC)
+
+
+def test_double_injection_at_the_driver_recovers_the_same_loop():
+    # The loop of the test above, broken with the driving side x as the probe's device side
+    g, rx = 10e-3, 1e3
+    zy = 1 / (1 / 5e3 + 1j * FREQUENCY * 2 * np.pi * 1e-12)
+    expected = g / (1 / rx + 1 / zy)
+    # voltage run: vx = vy + 1, the source's current vy/zy leaves x
+    vy = -(1 / rx) / (1 / rx + g + 1 / zy)
+    vx = vy + 1
+    # current run: 1 A into y, vx = vy, and the source carries what x's side gives up
+    v = 1 / (1 / rx + g + 1 / zy)
+    current = -v * (1 / rx + g)
+    assert loop_gain(vy, vx, current, at_driver=True) == pytest.approx(expected, rel=1e-9)

@@ -11,7 +11,7 @@ ratio of counts of one kit resistor strip and of one mirror unit.
 
 ```
  rf_in -- input_network --+-- lna_stage1 -- lna_stage2 --||-- source_follower -- rf_out --> mixer gates
- (50 ohm)  (tank, Lp, Lg)   Ls, R1 + L1 (coils)  R2 + Lpk (coil)                     (mixer_load)
+ (50 ohm)  (tank, Lp, Lg)   Ls, R1 + L1 (coils)  Ls2, R2 + Lpk (coils)               (mixer_load)
                                   ^ vb1          ^ vb2              ^
  iref --> bias_dac --ib--> bias_mirror (stage copies, local loops)  +-- vb2 --> cal_replica --> strongarm
              ^ code[4:0]                                     cal_on ^                      | cmp_out
