@@ -27,6 +27,8 @@ DOC = ROOT / "doc"
 PLOTS = DOC / "datasheet"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "tt_hot_reslow"]
 BAND = (0.8e9, 2.5e9)
+MODEL_CODES = (0, 8, 16, 24, 31)
+MODEL_SPOT = 2.4e9
 
 # What each bench simulates
 SOURCES = {
@@ -158,13 +160,17 @@ def code_curves(spec_folder):
     """{corner: (codes, gain dB at 2.4 GHz, calibrated code)} from the model bench's transistor runs."""
     curves = {}
     for corner in CORNERS:
-        path = Path(spec_folder) / "model" / corner / "gain_code.txt"
-        if not path.is_file():
-            raise MeasurementError(f"{path}: no such file; the model bench did not write it")
-        table = np.loadtxt(path, ndmin=2)
-        log = (Path(spec_folder) / "model" / corner / "run.log")
-        found = re.findall(r"^code = (\d+)", log.read_text(), re.M) if log.is_file() else []
-        curves[corner] = (table[:, 0], table[:, 1], int(found[-1]) if found else None)
+        folder = Path(spec_folder) / "model" / corner
+        log = folder / "command.log"
+        found = re.findall(r"^code = (\d+)$", log.read_text(), re.M) if log.is_file() else []
+        if not found:
+            raise MeasurementError(f"{log}: no calibrated code")
+        codes, gains = [], []
+        for code in MODEL_CODES:
+            frequency, (load,) = read_columns(folder / f"ac_{code}.txt", 1, complex_values=True)
+            codes.append(code)
+            gains.append(float(np.interp(MODEL_SPOT, frequency, rf.gain_db(load))))
+        curves[corner] = (np.array(codes), np.array(gains), int(found[-1]))
     return curves
 
 
