@@ -836,10 +836,13 @@ Source coil Ls2 under M3 for the intercept
    core, Q of 10 like the others). At 2.4 GHz it gives gm3 omega Ls2 of about 0.4 of series
    feedback, which takes most of M3's expansion out. Attempts, the model bench at ff_cold with
    ``--schematic`` (code 7), were 0.5 nH (-15.84 dBm, 0.38 dB less gain at 2.4 GHz) and 1 nH
-   (-8.11 dBm, 0.88 dB less gain). With 1 nH on the extracted core the intercept is -9.56 dBm at
-   ff_cold, and on the schematic +3.3 dBm at tt and -4.5 dBm at ss_hot. The rf bench on the
-   extracted core gives 0.04 dB more noise figure (3.56 dB at tt, 4.75 dB at ss_hot) and 0.6 dB
-   less gain at the top of the band.
+   (-8.11 dBm, 0.88 dB less gain). With 1 nH the model bench on the extracted core gives -8.7 dBm
+   at tt, -6.0 dBm at ss_hot, -8.5 dBm at ss_cold, -10.6 dBm at ff_cold and -9.5 dBm at
+   tt_hot_reslow. The rf bench on the extracted core gives 0.04 dB more noise figure (3.56 dB at
+   tt, 4.77 dB at ss_hot) and 0.6 dB less gain at the top of the band. The calibration bench
+   (``--samples 0``) puts the typical gain at 16.69 dB and the errors at +0.51 (ss_hot, code 12),
+   +0.18 (ss_cold, 7), +0.54 (ff_cold, 8) and -0.47 dB (tt_hot_reslow, 17): the coil's feedback
+   grows with gm3, so it narrows the spread between the fast and the hot corners.
 
    The coil's 0.5 ohm of series resistance dropped M3's current by about 1 % against its copy, and
    the row m1_density read 2.93 % at ss_hot. The copy's source now sits on s2 beside M3's, so both

@@ -35,7 +35,8 @@ First round
      - nfet StrongARM with outputs reset high into a NAND SR latch. The SAR keeps or clears each
        bit on the held decision.
      - Comparator bench at every corner (row comparator_hold: a 2 mV decision held through three
-       reset phases, both polarities). The logic bench's comparator model is not built yet.
+       reset phases, both polarities), and the logic bench (row logic_bench), whose comparator model
+       drops to a reset level whenever the strobe is low, both to 1 and to 0.
    * - R3
      - rf_out DC-coupled from stage 2 follows the supply: 0.27 V at ss_cold and 1.62 V, where the
        sink leaves saturation.

@@ -63,14 +63,15 @@ run at 2.4 GHz; the IIP3 is the model's two-tone figure.
 
 | corner | code | transistor gain | model gain | error | fpole | qpole | NF, transistors / model | IIP3 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 11 | 16.78 dB | 16.92 dB | +0.13 dB | 2.74 GHz | 1.08 | 3.42 / 3.34 dB | -11.2 dBm |
-| ss_hot | 10 | 15.19 dB | 15.27 dB | +0.09 dB | 2.53 GHz | 0.96 | 4.71 / 4.65 dB | -11.4 dBm |
-| ss_cold | 7 | 16.13 dB | 16.01 dB | -0.12 dB | 2.57 GHz | 1.00 | 3.15 / 3.21 dB | -13.7 dBm |
-| ff_cold | 9 | 18.98 dB | 18.98 dB | -0.00 dB | 2.92 GHz | 1.24 | 2.18 / 2.18 dB | -15.4 dBm, under the specification's -14 dBm |
-| tt_hot_reslow | 18 | 17.61 dB | 17.77 dB | +0.17 dB | 2.81 GHz | 1.24 | 3.65 / 3.56 dB | -7.6 dBm |
+| tt | 11 | 16.14 dB | 16.26 dB | +0.13 dB | 2.78 GHz | 0.98 | 3.41 / 3.34 dB | -8.7 dBm |
+| ss_hot | 11 | 15.19 dB | 15.33 dB | +0.15 dB | 2.54 GHz | 0.89 | 4.53 / 4.43 dB | -6.0 dBm |
+| ss_cold | 7 | 15.59 dB | 15.46 dB | -0.13 dB | 2.60 GHz | 0.92 | 3.13 / 3.20 dB | -8.5 dBm |
+| ff_cold | 8 | 17.54 dB | 17.48 dB | -0.06 dB | 2.97 GHz | 1.11 | 2.26 / 2.29 dB | -10.6 dBm |
+| tt_hot_reslow | 17 | 16.48 dB | 16.67 dB | +0.19 dB | 2.86 GHz | 1.13 | 3.72 / 3.61 dB | -9.5 dBm |
 
-The gain agrees within 0.5 dB at every corner. The intercept misses at ff_cold, where stage 2
-expands (design notes, "Model and linearity"). One run takes about 130 s of one CPU, most of it in
+The gain agrees within 0.5 dB at every corner, and the intercept meets -14 dBm at every corner with
+the source coil Ls2 under M3. Without it stage 2 expanded and the intercept was -16.4 dBm at ff_cold
+(design notes, "Model and linearity"). One run takes about 130 s of one CPU, most of it in
 the transistors' tones.
 
 `make model-records` sweeps the model to compression and runs the calibration error over 300

@@ -13,11 +13,11 @@ A single tone at 2.4 GHz is swept from -40 to 0 dBm in 1 dB steps on the model, 
 | figure | value |
 |---|---|
 | calibrated code of the fit | 11 |
-| small-signal gain at -40 dBm | 16.93 dB |
-| largest gain, at -23 dBm | 17.16 dB |
-| input P1dB | -17.2 dBm |
-| input IP3 of the same run (two tones on the model) | -11.2 dBm |
-| input IP3 from the transistors' single-tone fit | -11.2 dBm |
+| small-signal gain at -40 dBm | 16.26 dB |
+| largest gain, at -40 dBm | 16.26 dB |
+| input P1dB | -18.2 dBm |
+| input IP3 of the same run (two tones on the model) | -8.7 dBm |
+| input IP3 from the transistors' single-tone fit | -8.7 dBm |
 
 The gain first rises with the input, as the transistors' gain does (design notes, "Model and
 linearity"), and then falls at the saturation that the fit took from the transistors'
@@ -38,13 +38,13 @@ the error is taken about the model's gain at the nominal code.
 | replica density, rounding taken out | 3.56 % sigma |
 | comparator trip | 0.28 LSB sigma |
 | M1's density against M3's | 2.86 % sigma, 2.45 dB a unit of ln density |
-| model gain at 1.6 GHz, codes 10, 11, 12 | 16.28, 16.84, 17.35 dB |
+| model gain at 1.6 GHz, codes 10, 11, 12 | 16.01, 16.54, 17.01 dB |
 
 | result | value |
 |---|---|
-| error sigma | 0.45 dB |
-| error range | -1.37 to +1.03 dB |
-| samples outside 1 dB | 8 of 300 |
+| error sigma | 0.42 dB |
+| error range | -1.30 to +0.97 dB |
+| samples outside 1 dB | 6 of 300 |
 | codes | 9 to 13 |
 
 Seed 1 of numpy's default generator. The PVT residual of each corner is not in these
