@@ -100,6 +100,19 @@ def calibration_error(gains, code):
     return errors, codes
 
 
+def shape(small_signal, largest, input_p1db, iip3):
+    """A sentence on the curve: whether it expands first, and the P1dB against the intercept."""
+    below = iip3 - input_p1db
+    if largest > small_signal + 0.05:
+        start = (f"The gain first rises by {largest - small_signal:.2f} dB with the input, as the transistors'"
+                 " gain does, and then falls at the saturation that the fit took from the transistors'"
+                 " compression at -16 dBm.")
+    else:
+        start = ("The gain falls from the smallest input on, at the saturation that the fit took from the"
+                 " transistors' compression at -16 dBm.")
+    return [start + f" The P1dB lies {below:.1f} dB under the intercept, against 9.6 dB for a pure cubic."]
+
+
 def report(folder):
     folder = Path(folder)
     printed = figures(folder)
@@ -137,10 +150,7 @@ def report(folder):
         f"| input IP3 of the same run (two tones on the model) | {printed['iip3_dbm']:.1f} dBm |",
         f"| input IP3 from the transistors' single-tone fit | {printed['iip3_tone_dbm']:.1f} dBm |",
         "",
-        "The gain first rises with the input, as the transistors' gain does (design notes, \"Model and",
-        "linearity\"), and then falls at the saturation that the fit took from the transistors'",
-        "compression at -16 dBm. The P1dB is therefore not 9.6 dB under the intercept, as it would be",
-        "for a pure cubic.",
+        *shape(small_signal, gains[peak], input_p1db, printed['iip3_dbm']),
         "",
         f"## Calibration error over {SAMPLES} mismatch samples",
         "",

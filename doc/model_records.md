@@ -19,10 +19,7 @@ A single tone at 2.4 GHz is swept from -40 to 0 dBm in 1 dB steps on the model, 
 | input IP3 of the same run (two tones on the model) | -8.7 dBm |
 | input IP3 from the transistors' single-tone fit | -8.7 dBm |
 
-The gain first rises with the input, as the transistors' gain does (design notes, "Model and
-linearity"), and then falls at the saturation that the fit took from the transistors'
-compression at -16 dBm. The P1dB is therefore not 9.6 dB under the intercept, as it would be
-for a pure cubic.
+The gain falls from the smallest input on, at the saturation that the fit took from the transistors' compression at -16 dBm. The P1dB lies 9.5 dB under the intercept, against 9.6 dB for a pure cubic.
 
 ## Calibration error over 300 mismatch samples
 
