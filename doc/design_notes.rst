@@ -873,7 +873,15 @@ Model two-tone 0.9 dB off its own cubic
    its cubic within 0.02 dB (-7.85 dBm at tt_hot_reslow). The two 1 us runs take about 26 s.
 
 No saturation level for a compressive cubic
-   Cause: with the follower's sink a decade long (the planted fault), the transistors compress at
+   Cause: with the follower's sink ten times too long (an earlier form of the planted fault), the transistors compress at
    small signal but expand in fifth order, so every curve of the model's family compresses harder
    at -16 dBm than the transistors. Fix: the fit takes the plain tanh (vsat = 1/sqrt(3 c3)) there,
    and the bench prints both compressions at -16 dBm so that the miss is seen.
+
+Planted sink fault crashed the model bench at ss_cold
+   Cause: with the follower's sink typed ten times too long, the follower is so slow at ss_cold
+   that the pole pair misses the transistors' response by 0.50 dB, the bench stops there, and a
+   crash is no catch. Fix: the planted slip types the length as 2 um instead of 0.5 um. On a
+   patched copy the model bench then runs at every corner and gives -14.0 dBm at tt, -15.0 dBm at
+   ff_cold and -14.3 dBm at tt_hot_reslow, under the -14 dBm of row iip3 (``signoff sim
+   signoff/heron.toml model``, five corners, extracted core).

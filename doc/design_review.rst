@@ -251,7 +251,8 @@ Review of the revised plan
      - serious
      - Each copy is a scaled whole stage under a local loop, a feedback amplifier.
      - Row bias_loop_stability at every corner (bench bias_loop, double injection at the gate of
-       each loop's driven device, codes 0, 16 and 31); row startup (supply ramp from 0 V).
+       each loop's driven device, or at the driver's drain for the M3 copy, codes 0, 16 and 31); row
+       startup (supply ramp from 0 V).
    * - P3
      - One code is 0.75 mW, so the highest of 8 tt samples reaches 18.03 mW in most seeds.
      - serious
@@ -267,3 +268,60 @@ Review of the revised plan
      - moderate
      - Fixed cell of 8 units.
      - ``make crossings``, with the code at each crossing.
+
+Review of the source coil and the single-finger replica
+-------------------------------------------------------
+
+The source coil Ls2 under M3 (with the M3 copy's source beside M3's), the replica written one
+finger to an instance, and the longer follower sink changed the plan, so they were reviewed in the
+same way, by a reviewer who had only the specification, the plan and a description of the change,
+working cases from the kit's model files and small decks of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The reason given for the single-finger replica does not reproduce outside the benches:
+       with the kit's own ngspice compatibility setting, one seven-finger instance and seven
+       single-finger instances carry the same current to four digits at tt, ff -40 C, ss -40 C,
+       ss 85 C and tt 85 C, while the scratch deck run through ``signoff sim`` showed 5 % at
+       ff_cold and 6 % at ss_cold. The cause of the split is not known, and other schematic blocks
+       written with several fingers an instance (DAC, mirrors, comparator) could share it.
+     - moderate
+     - Not mended yet. The single-finger replica does no harm and matches how the core is
+       extracted; the comparison is to be repeated with the benches' own settings, printing the
+       compatibility mode, before the rewrite counts as the fix.
+     - Open. The calibration rows on the extracted core (cal_gain_error at five corners) hold the
+       result, whatever its cause.
+   * - N2
+     - The longer sink diode raises its Vgs by 0.09 to 0.12 V, so the pfet branch that feeds it
+       keeps about 0.60 V at 1.62 V instead of 0.70 V. Below 0.45 V of rf_out the sink also softens
+       (8.8 % of its current lost at 0.30 V at ss_hot, against 5.0 % before).
+     - minor
+     - None yet; no failure was shown.
+     - Startup bench prints the sink's Vds and Vdsat at every corner; ``make crossings`` prints
+       the follower current and rf_out at the 1.62 V crossings. The pfet branch's own margin is not
+       printed yet.
+   * - N3
+     - Ls2's gain in intercept comes mostly from a cancellation of stage 2's cubic term, not from
+       the feedback alone (gm3 omega Ls2 is only 0.2 to 0.25). Near the null the intercept from a
+       single-tone fit depends on the drive level (+5.0 to +11.8 dBm at tt on a stage-2 deck), so
+       the model's intercept can read several dB high at a corner near it.
+     - minor
+     - The single-tone levels are fixed in the model bench (-40 to -26 dBm, with -16 dBm for the
+       saturation). A transistor two-tone run at the corner nearest the null is not run yet.
+     - Row iip3 at five corners on the model; the lowest is -10.6 dBm at ff_cold, 3.4 dB inside
+       the limit.
+
+Cases worked that showed no fault: the real part of the impedance at M3's gate stays positive from
+50 MHz to 20 GHz with Ls2 (tt, ff_cold, ss_hot); the path from vb2 through M3 and s2 to the copy's
+source is 0.7 % of the copy loop at DC, and the probe at the driver's drain sees every path; start-up
+is unchanged; Ls2 costs 0.26 to 0.37 dB at 1.6 GHz across the corners, leaving about 0.06 dB that
+the calibration does not correct; the s2 DC level stays at 1 mV or less; S11, K and the sink's noise
+behave as described.

@@ -17,27 +17,27 @@ The specification's rows as signoff sim judged them over the crossings (its own 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| least of 2 Vload/Vemf from 0.8 to 2.5 GHz at the calibrated code | at least 12 | 14.175 | dB | ff_hot_lowv_reshigh | 14.175 | 17.055 | met on the schematic |
-| largest noise figure from 0.8 to 2.5 GHz, from .noise, 50 ohm source at 290 K | at most 5 | 4.8664 | dB | ff_hot_lowv_reshigh | 2.8048 | 4.8664 | met on the schematic |
-| largest S11 from 0.8 to 2.5 GHz | at most -7 | -8.8438 | dB | ff_hot_lowv_reslow | -9.095 | -8.8438 | met on the schematic |
-| least Rollett K from 10 MHz to 20 GHz, 50 ohm ports | at least 1 | 538.41 |  | ff_hot_lowv_reslow | 538.41 | 1523.5 | met on the schematic |
-| largest abs(Delta) from 10 MHz to 20 GHz, 50 ohm ports | at most 1 | 0.5653 |  | ff_hot_lowv_reshigh | 0.5116 | 0.5653 | met on the schematic |
-| least phase margin of the local feedback loops of the bias network, each broken with a real probe | at least 45 | 50.25 | degrees | tt_cold_highv | 50.25 | 63.1 | met on the schematic |
-| 20 MHz clock cycles from enable until the code is final | at most 16 | 11 | cycles | ff_hot_lowv_reshigh | 9 | 11 | met on the schematic |
-| gain at 1.6 GHz at the calibrated code less the typical gain | at least -1, at most 1 | -1.136 | dB | ff_hot_lowv_reshigh | -1.136 | 0.6723 | missed on the schematic |
-| gain at 1.6 GHz at the reset code less the typical gain, reported | no limit | 0.9285 | dB | ss_cold_reslow | -2.5548 | 3.9752 | measured on the schematic (stretch) |
-| supply power after calibration, from the transient | at most 18 | 19.131 | mW | ff_hot_lowv_reslow | 14.362 | 19.131 | missed on the schematic |
-| tone gain at 1.6 GHz after calibration, whole circuit in transient | at least 12 | 15.952 | dB | ff_hot_lowv_reshigh | 15.952 | 17.76 | met on the schematic |
-| tone gain at 1.6 GHz after calibration, whole circuit in transient | at least 12 | 15.952 | dB | ff_hot_lowv_reshigh | 15.952 | 17.76 | met on the schematic |
-| gain ripple from 0.8 to 2.5 GHz at every corner | at most 1 | 2.9411 | dB | ff_hot_lowv_reshigh | 0.5439 | 2.9411 | missed on the schematic (stretch) |
-| largest noise figure from 0.8 to 2.5 GHz at typical | at most 3.5 | 4.8664 | dB | ff_hot_lowv_reshigh | 2.8048 | 4.8664 | missed on the schematic (stretch) |
-| tt run without mismatch against the stored typical gain | at least -0.05, at most 0.05 | -1.136 | dB | ff_hot_lowv_reshigh | -1.136 | 0.6723 | missed on the schematic |
+| least of 2 Vload/Vemf from 0.8 to 2.5 GHz at the calibrated code | at least 12 | 13.428 | dB | ff_hot_lowv_reshigh | 13.428 | 16.358 | met on the schematic |
+| largest noise figure from 0.8 to 2.5 GHz, from .noise, 50 ohm source at 290 K | at most 5 | 4.8945 | dB | ff_hot_lowv_reshigh | 2.7827 | 4.8945 | met on the schematic |
+| largest S11 from 0.8 to 2.5 GHz | at most -7 | -8.7444 | dB | ff_hot_lowv_reslow | -9.0528 | -8.7444 | met on the schematic |
+| least Rollett K from 10 MHz to 20 GHz, 50 ohm ports | at least 1 | 687.34 |  | ff_hot_lowv_reslow | 687.34 | 1897.2 | met on the schematic |
+| largest abs(Delta) from 10 MHz to 20 GHz, 50 ohm ports | at most 1 | 0.55 |  | ff_hot_lowv_reshigh | 0.4945 | 0.55 | met on the schematic |
+| least phase margin of the local feedback loops of the bias network, each broken with a real probe | at least 45 | 49.98 | degrees | tt_cold_highv | 49.98 | 63.77 | met on the schematic |
+| 20 MHz clock cycles from enable until the code is final | at most 16 | 11 | cycles | ss_cold_reslow | 9 | 11 | met on the schematic |
+| gain at 1.6 GHz at the calibrated code less the typical gain | at least -1, at most 1 | -1.4273 | dB | ff_hot_lowv_reslow | -1.4273 | 0.7594 | missed on the schematic |
+| gain at 1.6 GHz at the reset code less the typical gain, reported | no limit | 0.6929 | dB | ss_cold_reslow | -2.4769 | 3.6228 | measured on the schematic (stretch) |
+| supply power after calibration, from the transient | at most 18 | 18.34 | mW | ff_hot_lowv_reslow | 13.874 | 18.34 | missed on the schematic |
+| tone gain at 1.6 GHz after calibration, whole circuit in transient | at least 12 | 15.26 | dB | ff_hot_lowv_reslow | 15.26 | 17.446 | met on the schematic |
+| tone gain at 1.6 GHz after calibration, whole circuit in transient | at least 12 | 15.26 | dB | ff_hot_lowv_reslow | 15.26 | 17.446 | met on the schematic |
+| gain ripple from 0.8 to 2.5 GHz at every corner | at most 1 | 3.1723 | dB | ff_hot_lowv_reshigh | 0.7522 | 3.1723 | missed on the schematic (stretch) |
+| largest noise figure from 0.8 to 2.5 GHz at typical | at most 3.5 | 4.8945 | dB | ff_hot_lowv_reshigh | 2.7827 | 4.8945 | missed on the schematic (stretch) |
+| tt run without mismatch against the stored typical gain | at least -0.05, at most 0.05 | -1.4273 | dB | ff_hot_lowv_reslow | -1.4273 | 0.7594 | missed on the schematic |
 | a decision strobed with 2 mV in holds through three reset phases, both polarities | at least 1 | 1 |  | ss_cold_reslow | 1 | 1 | met on the schematic |
-| trip point against the replica balance, real source impedances | at least -0.25, at most 0.25 | 0.097054 | LSB | ss_cold_reslow | 0.082843 | 0.097054 | met on the schematic |
-| strobe to held decision with 5 mV in | at most 10 | 0.70029 | ns | ss_cold_reslow | 0.36449 | 0.70029 | met on the schematic |
-| stage 1, stage 2 and follower currents 4 us after a 2 us supply ramp from 0 V at the reset code, against the operating point | at most 1 | 0.0014393 | % | ff_hot_lowv_reshigh | 2.941e-05 | 0.0014393 | met on the schematic |
-| M1's current density against M3's at the calibrated code, both set by copies of identical units | at least -3, at most 3 | 0.9628 | % | ss_hot_reslow | -0.192 | 0.9628 | met on the schematic |
-| M3's current density against the replica's at M3's gate voltage, taken between the replica halves | at least -3, at most 3 | -9.8489 | % | ss_cold_reslow | -9.8489 | -1.0279 | missed on the schematic |
+| trip point against the replica balance, real source impedances | at least -0.25, at most 0.25 | 0.097582 | LSB | ss_cold_reslow | 0.082791 | 0.097582 | met on the schematic |
+| strobe to held decision with 5 mV in | at most 10 | 0.70043 | ns | ss_cold_reslow | 0.36448 | 0.70043 | met on the schematic |
+| stage 1, stage 2 and follower currents 4 us after a 2 us supply ramp from 0 V at the reset code, against the operating point | at most 1 | 0.0013926 | % | ff_hot_lowv_reshigh | 4.4678e-05 | 0.0013926 | met on the schematic |
+| M1's current density against M3's at the calibrated code, both set by copies of identical units | at least -3, at most 3 | 0.9738 | % | ss_hot_reslow | -0.0489 | 0.9738 | met on the schematic |
+| M3's current density against the replica's at M3's gate voltage, taken between the replica halves | at least -3, at most 3 | -9.2261 | % | tt_cold_highv | -9.2261 | -5.0272 | missed on the schematic |
 
 ## stage1
 
@@ -53,68 +53,68 @@ The specification's rows as signoff sim judged them over the crossings (its own 
 
 | crossing | rf_out_dc | i_follower | headroom_min | gain_0g8_db | gain_2g5_db |
 |---|---|---|---|---|---|
-| ss_cold_reslow | 0.4486 | 0.001532 | -0.01895 | -4.657 | 0.6665 |
-| ff_hot_lowv_reshigh | 0.6335 | 0.001537 | 0.01598 | -3.776 | 0.5848 |
-| ff_hot_lowv_reslow | 0.5051 | 0.0015 | 0.01631 | -6.281 | -1.123 |
-| tt_cold_highv | 0.5608 | 0.001569 | 0.09957 | -1.988 | 2.95 |
-| ss_hot_reslow | 0.4902 | 0.00164 | -0.001501 | -6.035 | -0.9751 |
+| ss_cold_reslow | 0.4477 | 0.001559 | -0.01895 | -4.797 | -0.4893 |
+| ff_hot_lowv_reshigh | 0.6322 | 0.001566 | 0.01598 | -3.847 | -0.1388 |
+| ff_hot_lowv_reslow | 0.5035 | 0.001538 | 0.01631 | -6.367 | -1.833 |
+| tt_cold_highv | 0.5598 | 0.001601 | 0.09957 | -2.15 | 1.587 |
+| ss_hot_reslow | 0.4909 | 0.001624 | -0.001501 | -6.161 | -1.83 |
 
 ## replica_balance
 
 | crossing | gm_eff_rd | it_over_iv | step_mv | cascode_margin1 | cascode_margin2 |
 |---|---|---|---|---|---|
-| ss_cold_reslow | 16.35 | 15.9 | 63.64 | 0.4875 | 0.49 |
-| ff_hot_lowv_reshigh | 16.03 | 15.92 | 80.69 | 0.2462 | 0.2479 |
-| ff_hot_lowv_reslow | 16.03 | 15.88 | 73.01 | 0.2643 | 0.2605 |
+| ss_cold_reslow | 16.35 | 15.9 | 63.64 | 0.4895 | 0.492 |
+| ff_hot_lowv_reshigh | 16.03 | 15.92 | 80.69 | 0.2442 | 0.2459 |
+| ff_hot_lowv_reslow | 16.04 | 15.88 | 73 | 0.2623 | 0.2585 |
 | tt_cold_highv | 16.29 | 16.26 | 71.21 | 0.4631 | 0.473 |
-| ss_hot_reslow | 16.05 | 15.81 | 68.5 | 0.3486 | 0.3441 |
+| ss_hot_reslow | 16.05 | 15.81 | 68.51 | 0.3506 | 0.3461 |
 
 ## comparator
 
 | crossing | hold_ok | trip_error_lsb | delay_ns |
 |---|---|---|---|
-| ss_cold_reslow | 1 | 0.09705 | 0.7003 |
-| ff_hot_lowv_reshigh | 1 | 0.08284 | 0.563 |
-| ff_hot_lowv_reslow | 1 | 0.09657 | 0.5615 |
+| ss_cold_reslow | 1 | 0.09758 | 0.7004 |
+| ff_hot_lowv_reshigh | 1 | 0.08279 | 0.563 |
+| ff_hot_lowv_reslow | 1 | 0.09658 | 0.5615 |
 | tt_cold_highv | 1 | 0.0846 | 0.3645 |
-| ss_hot_reslow | 1 | 0.08906 | 0.6269 |
+| ss_hot_reslow | 1 | 0.08907 | 0.6269 |
 
 ## startup
 
 | crossing | startup_error_pct | rf_out_v | sink_margin_v | stage1_ma | stage2_ma |
 |---|---|---|---|---|---|
-| ss_cold_reslow | 2.941e-05 | 0.413 | 0.2854 | 5.556 | 1.034 |
-| ff_hot_lowv_reshigh | 0.001439 | 0.5933 | 0.4125 | 6.134 | 1.15 |
-| ff_hot_lowv_reslow | 0.001244 | 0.479 | 0.2972 | 6.218 | 1.162 |
-| tt_cold_highv | 3.98e-05 | 0.5216 | 0.3962 | 6.413 | 1.197 |
-| ss_hot_reslow | 3.205e-05 | 0.4541 | 0.2593 | 6.102 | 1.132 |
+| ss_cold_reslow | 4.72e-05 | 0.4119 | 0.1962 | 5.556 | 1.034 |
+| ff_hot_lowv_reshigh | 0.001393 | 0.5919 | 0.2816 | 6.134 | 1.149 |
+| ff_hot_lowv_reslow | 0.001287 | 0.4773 | 0.1643 | 6.218 | 1.161 |
+| tt_cold_highv | 4.468e-05 | 0.5204 | 0.3068 | 6.413 | 1.196 |
+| ss_hot_reslow | 6.648e-05 | 0.4546 | 0.1243 | 6.102 | 1.132 |
 
 ## bias_loop
 
 | crossing | phase_margin_deg |
 |---|---|
-| ss_cold_reslow | 62.65 |
-| ff_hot_lowv_reshigh | 63.1 |
-| ff_hot_lowv_reslow | 57.62 |
-| tt_cold_highv | 50.25 |
-| ss_hot_reslow | 61.34 |
+| ss_cold_reslow | 62.41 |
+| ff_hot_lowv_reshigh | 63.77 |
+| ff_hot_lowv_reslow | 58.37 |
+| tt_cold_highv | 49.98 |
+| ss_hot_reslow | 62.02 |
 
 ## rf
 
 | crossing | code | gain_min_db | nf_max_db | s11_max_db | k_min | delta_max | rf_out_dc | m1_density_error_pct |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_reslow | 15 | 16.49 | 3.178 | -9.066 | 1392 | 0.5192 | 0.413 | 0.8021 |
-| ff_hot_lowv_reshigh | 12 | 14.17 | 4.866 | -9.095 | 718.3 | 0.5653 | 0.5933 | 0.6812 |
-| ff_hot_lowv_reslow | 21 | 15.46 | 4.473 | -8.844 | 538.4 | 0.5535 | 0.479 | -0.192 |
-| tt_cold_highv | 7 | 17.05 | 2.805 | -8.867 | 1062 | 0.5116 | 0.5216 | 0.8742 |
-| ss_hot_reslow | 19 | 16.03 | 4.482 | -8.961 | 1523 | 0.5548 | 0.4541 | 0.9628 |
+| ss_cold_reslow | 15 | 16.34 | 3.132 | -9.053 | 1733 | 0.5033 | 0.4119 | 0.8118 |
+| ff_hot_lowv_reshigh | 11 | 13.43 | 4.894 | -8.891 | 915.7 | 0.55 | 0.5919 | 0.8434 |
+| ff_hot_lowv_reslow | 20 | 15.08 | 4.404 | -8.744 | 687.3 | 0.5387 | 0.4773 | -0.0489 |
+| tt_cold_highv | 7 | 16.36 | 2.783 | -8.852 | 1290 | 0.4945 | 0.5204 | 0.8797 |
+| ss_hot_reslow | 19 | 15.86 | 4.403 | -8.948 | 1897 | 0.5429 | 0.4546 | 0.9738 |
 
 ## calibration
 
 | crossing | code | settle_cycles | gain_error_db | power_mw |
 |---|---|---|---|---|
-| ss_cold_reslow | 15 | 9 | 0.6723 | 14.5 |
-| ff_hot_lowv_reshigh | 12 | 11 | -1.136 | 14.36 |
-| ff_hot_lowv_reslow | 22 | 11 | -1.028 | 19.13 |
-| tt_cold_highv | 7 | 9 | 0.2729 | 14.46 |
-| ss_hot_reslow | 19 | 9 | -0.0146 | 17.68 |
+| ss_cold_reslow | 16 | 11 | 0.7594 | 14.99 |
+| ff_hot_lowv_reshigh | 11 | 9 | -1.39 | 13.87 |
+| ff_hot_lowv_reslow | 20 | 11 | -1.427 | 18.34 |
+| tt_cold_highv | 7 | 9 | 0.2242 | 14.53 |
+| ss_hot_reslow | 19 | 9 | -0.1559 | 17.66 |
