@@ -249,7 +249,7 @@ def markdown_table(entries):
     lines = ["| row | limit | tt | worst | from | status |", "|---|---|---|---|---|---|"]
     for entry in entries:
         name = entry["name"] + (" (stretch)" if entry["stretch"] else "")
-        unit = f" {entry['unit']}" if entry["unit"] else ""
+        unit = f" {entry['unit']}" if entry["unit"] and entry["limit"] != "reported" else ""
         lines.append(f"| {name} | {entry['limit']}{unit} | {number(entry['typical'])} | {worst_text(entry)} "
                      f"| {entry['source']} | {entry['status']} |")
     return lines
