@@ -172,9 +172,11 @@ xh1_54 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286
 xh1_55 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
 
 * cascodes, gate on cal_on, which is vdd during the search and turns the halves off after it
-* Half 2 carries two to three times half 1's current, so its cascode has three times the fingers
-* and both halves sit near M3's Vds.
-xc1_0 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457  $ 14 fingers
+* The cascode fingers set the halves' Vds, which L 0.15 um makes worth about 0.7 % of current for
+* each 10 mV. At 10 and 30 fingers both halves sit within a few mV of M3's Vds at tt (14 and 42
+* put them 21 mV over it, 7 and 21 put them 26 mV under it). Half 2 carries two to four times
+* half 1's current, so its cascode has three times the fingers.
+xc1_0 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457  $ 10 fingers
 xc1_1 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
 xc1_2 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
 xc1_3 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
@@ -184,11 +186,7 @@ xc1_6 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8
 xc1_7 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
 xc1_8 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
 xc1_9 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc1_10 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc1_11 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc1_12 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc1_13 inp cal_on h1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc1d_0 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457  $ off dummies, so that inp carries inn's 42 cascode fingers
+xc1d_0 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457  $ off dummies, so that inp carries inn's 30 cascode fingers
 xc1d_1 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
 xc1d_2 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
 xc1d_3 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
@@ -208,15 +206,7 @@ xc1d_16 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8
 xc1d_17 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
 xc1d_18 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
 xc1d_19 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc1d_20 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc1d_21 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc1d_22 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc1d_23 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc1d_24 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc1d_25 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc1d_26 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc1d_27 inp vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc2_0 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457  $ 42 fingers
+xc2_0 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457  $ 30 fingers
 xc2_1 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
 xc2_2 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
 xc2_3 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
@@ -246,18 +236,6 @@ xc2_26 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.
 xc2_27 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
 xc2_28 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
 xc2_29 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc2_30 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc2_31 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc2_32 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc2_33 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc2_34 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc2_35 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc2_36 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc2_37 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc2_38 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc2_39 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc2_40 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xc2_41 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
 
 * unit-strip loads and I_t
 * The balance inp = inn holds I2 - I1 = I_t, that is gm R_d = I_t/I_v of a half.

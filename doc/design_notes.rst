@@ -418,6 +418,42 @@ Calibrated gain 1.26 dB high at ff_cold
    replica's density at vb2 against M3's (row m3_density) still reads -8.9 % at ff_cold, which is
    the square-root interpolation between the halves rather than the halves themselves.
 
+Row m3_density read 6 to 10 % low from the interpolation
+   The row compared M3's density with the replica's at vb2, taken between the two halves on the
+   square root of the current. The CI run of 16a5b5b gave -6.3 % (tt_hot_reslow) to -10.2 %
+   (ff_cold). Cause: the halves sit 37 mV either side of vb2, half 1 near 2 uA/um and half 2 near
+   9 uA/um at ff_cold, in moderate inversion, where the current is closer to an exponential of the
+   gate voltage than to a square, so the square-root line between them reads high at vb2. The
+   figure measured the interpolation, not M3. Fix: the rf bench holds seven single 5 um fingers,
+   written as the replica writes them, with gates on vb2, sources at vss and drains at the halves'
+   mean Vds through an ideal source, which carries their current and leaves the amplifier loaded
+   only by their gate on vb2. The row now reads their density; the interpolation is still printed
+   (``m3_interpolated_error_pct``).
+
+Replica halves 21 mV over M3's Vds
+   With the fingers above, the rf bench on the extracted core (``signoff sim signoff/heron.toml rf
+   --corner C``, one corner a run) still put M3 under the replica: -1.53 % at ff_cold, -2.49 % at
+   tt and -2.84 % at tt_hot_reslow (the interpolation read -10.22, -7.55 and -6.28 % in the same
+   runs). Cause: the halves' cascodes (14 and 42 fingers) ran at about half of M4's density over
+   M3, so the halves sat 21 mV (tt) to 27 mV (tt_hot_reslow) over M3's Vds, and at L 0.15 um that
+   is worth about 0.7 % of current for each 10 mV; the 0.5 ohm of Ls2 takes another 0.5 %. Fix: 10
+   and 30 cascode fingers (and 20 off dummies on inp), after an attempt with 7 and 21, which put the
+   halves 26 mV under M3 and the row at +0.81 % at tt. The rf bench at tt:
+
+   ==================  =======  ===========  ============  ==============  ====
+   cascode fingers     M3 Vds   halves' Vds  M3 (uA/um)    row m3_density  code
+   ==================  =======  ===========  ============  ==============  ====
+   14 and 42           0.882 V  0.903 V      5.267         -2.49 %         11
+   7 and 21            0.878 V  0.852 V      5.526         +0.81 %         12
+   10 and 30           0.882 V  0.882 V      5.267         -1.01 %         11
+   ==================  =======  ===========  ============  ==============  ====
+
+   The calibration bench at tt (``--samples 0``) lands at code 11 and 16.687 dB again, so the typical
+   gain constant stands. With 7 and 21 it had landed at code 12 (17.148 dB), ff_cold at code 8 and
+   tt_hot_reslow at code 19. The gain at a code does not depend on the replica, so with 10 and 30
+   the nominal errors can only move by the codes that the other corners land on; they are in the
+   CI run.
+
 Noise figure over 5 dB on mismatch samples at ss_hot
    The rf bench with 8 samples at ss_hot (``signoff sim signoff/heron.toml rf --corner ss_hot``,
    extracted core) gave 4.72 to 5.09 dB, 4.96 dB without mismatch. The extracted core adds about

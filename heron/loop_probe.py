@@ -27,7 +27,12 @@ def loop_gain(v_return, v_forward, i_probe, at_driver=False):
     tv = -v_return / v_forward
     ti = -(1 + i_probe) / i_probe
     if at_driver:
+        if np.any(tv == 0) or np.any(ti == 0):
+            raise MeasurementError("no return voltage, or the whole injected current went round: "
+                                   "the ratios at the driver cannot be turned over")
         tv, ti = 1 / tv, 1 / ti
+    if np.any(tv + ti + 2 == 0):
+        raise MeasurementError("the two probe runs cancel: tv + ti + 2 is zero")
     return (tv * ti - 1) / (tv + ti + 2)
 
 

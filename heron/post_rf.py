@@ -45,23 +45,26 @@ def stability(folder):
 
 
 def bias(folder):
-    """Current density (uA/um) and Vds of M1, M3 and the replica halves, and the density errors.
+    """Current density (uA/um) and Vds of M1, M3 and the replica, and the density errors.
 
     M3's gate bias vb2 is the replica's own gate node, and the halves sit a gate step either side of
-    it. The replica's density at vb2 is taken between the halves on the square root of the current,
-    which is straight in the gate voltage for a square-law device. M1 is held to M3, since both
-    follow copies of identical units.
+    it. The replica's density at vb2 is read from the bench's replica fingers, whose gates are on
+    vb2, sources at vss and drains at the halves' mean Vds. The square-root interpolation between
+    the halves is printed beside it; it is straight in the gate voltage only for a square-law
+    device and reads high in moderate inversion. M1 is held to M3, since both follow copies of
+    identical units.
     """
     m1_ua, m1_vds, m3_ua, m3_vds = read_row(Path(folder) / "stages.txt", 4)
     (half1_ua, half1_um, half1_vds, half2_ua, half2_um, half2_vds,
-     gate1, gate2, stage_gate) = read_row(Path(folder) / "replica.txt", 9)
-    if min(m1_ua, m3_ua, half1_ua, half2_ua, half1_um, half2_um) <= 0:
+     gate1, gate2, stage_gate, probe_ua, probe_um, probe_vds) = read_row(Path(folder) / "replica.txt", 12)
+    if min(m1_ua, m3_ua, half1_ua, half2_ua, half1_um, half2_um, probe_ua, probe_um) <= 0:
         raise MeasurementError("a stage or replica current is not positive")
     if not gate1 < stage_gate < gate2:
         raise MeasurementError("vb2 does not lie between the replica's gates")
     share = (stage_gate - gate1) / (gate2 - gate1)
     low, high = math.sqrt(half1_ua / half1_um), math.sqrt(half2_ua / half2_um)
-    replica = (low + share * (high - low)) ** 2
+    interpolated = (low + share * (high - low)) ** 2
+    replica = probe_ua / probe_um
     m1, m3 = m1_ua / M1_UM, m3_ua / M3_UM
     return {
         "m1_density_ua_um": m1,
@@ -69,10 +72,13 @@ def bias(folder):
         "m3_density_ua_um": m3,
         "m3_vds": m3_vds,
         "replica_density_ua_um": replica,
+        "replica_vds": probe_vds,
+        "replica_interpolated_ua_um": interpolated,
         "replica_half1_vds": half1_vds,
         "replica_half2_vds": half2_vds,
         "m1_density_error_pct": 100 * (m1 / m3 - 1),
         "m3_density_error_pct": 100 * (m3 / replica - 1),
+        "m3_interpolated_error_pct": 100 * (m3 / interpolated - 1),
     }
 
 

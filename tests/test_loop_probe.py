@@ -109,3 +109,14 @@ def test_double_injection_at_the_driver_recovers_the_same_loop():
     v = 1 / (1 / rx + g + 1 / zy)
     current = -v * (1 / rx + g)
     assert loop_gain(vy, vx, current, at_driver=True) == pytest.approx(expected, rel=1e-9)
+
+
+def test_ratios_that_cannot_be_turned_over_fail():
+    # at the driver a zero return voltage, or a probe current of exactly -1 A, has no inverse
+    with pytest.raises(MeasurementError, match="turned over"):
+        loop_gain(0.0, 1.0, 0.5, at_driver=True)
+    with pytest.raises(MeasurementError, match="turned over"):
+        loop_gain(0.5, 1.0, -1.0, at_driver=True)
+    # tv = 1 and ti = -3 cancel the denominator
+    with pytest.raises(MeasurementError, match="cancel"):
+        loop_gain(-1.0, 1.0, 0.5)

@@ -80,7 +80,8 @@ def test_rollett_takes_the_phase_of_delta():
     assert opposed == pytest.approx(0.27)
 
 
-def write_rf_folder(folder, m1_ua=6300.0, m3_ua=1180.0, halves=(150.0, 250.0), gates=(0.80, 0.84, 0.82)):
+def write_rf_folder(folder, m1_ua=6300.0, m3_ua=1180.0, halves=(150.0, 250.0), gates=(0.80, 0.84, 0.82),
+                    probe_ua=200.0):
     frequency = np.linspace(10e6, 20e9, 2000)
     load = np.full(frequency.size, 2.5 + 0j)
     load[(frequency > 1e9) & (frequency < 1.2e9)] = 3.0
@@ -100,7 +101,8 @@ def write_rf_folder(folder, m1_ua=6300.0, m3_ua=1180.0, halves=(150.0, 250.0), g
     })
     (folder / "stages.txt").write_text(f"1.8 {m1_ua} 1.8 0.84 1.8 {m3_ua} 1.8 0.86\n")
     (folder / "replica.txt").write_text(f"1.8 {halves[0]} 1.8 35 1.8 0.5 1.8 {halves[1]} 1.8 35 1.8 0.47 "
-                                        f"1.8 {gates[0]} 1.8 {gates[1]} 1.8 {gates[2]}\n")
+                                        f"1.8 {gates[0]} 1.8 {gates[1]} 1.8 {gates[2]} "
+                                        f"1.8 {probe_ua} 1.8 35 1.8 0.49\n")
 
 
 def test_rf_post_reads_its_files(tmp_path):
@@ -122,28 +124,53 @@ def test_rf_post_reads_its_files(tmp_path):
     assert values["noise_0g8_lg_pct"] == pytest.approx(share)
 
 
-def test_rf_post_takes_the_replica_density_at_the_stage_gate(tmp_path):
-    # square roots 2 and 4 a um at 0.80 and 0.84 V: 3 at 0.82 V, so 9 uA/um; 3.5 at 0.83 V
+def test_rf_post_takes_the_replica_density_from_the_fingers_on_the_stage_gate(tmp_path):
+    # replica fingers of 35 um at 8.1 uA/um; M3 at 9 uA/um is 10 % over them
     write_rf_folder(tmp_path, m1_ua=960 * 6.0, m3_ua=180 * 9.0, halves=(35 * 4.0, 35 * 16.0),
-                    gates=(0.80, 0.84, 0.82))
+                    gates=(0.80, 0.84, 0.82), probe_ua=35 * 8.1)
 
     from heron import post_rf
 
     values = post_rf.figures(tmp_path)
     assert values["m1_density_ua_um"] == pytest.approx(6.0)
-    assert values["replica_density_ua_um"] == pytest.approx(9.0)
-    assert values["m3_density_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert values["replica_density_ua_um"] == pytest.approx(8.1)
+    assert values["replica_vds"] == pytest.approx(0.49)
+    assert values["m3_density_error_pct"] == pytest.approx(100 * (9.0 / 8.1 - 1))
     assert values["m1_density_error_pct"] == pytest.approx(100 * (6.0 / 9.0 - 1))
     assert values["m1_vds"] == pytest.approx(0.84)
 
-    write_rf_folder(tmp_path, m1_ua=960 * 9.0, m3_ua=180 * 9.0, halves=(35 * 16.0, 35 * 4.0),
-                    gates=(0.84, 0.80, 0.83))
+
+def test_rf_post_interpolates_between_the_halves_on_the_square_root(tmp_path):
+    # square roots 2 and 4 a um at 0.80 and 0.84 V: 3 at 0.82 V, so 9 uA/um; 3.5 at 0.83 V
+    write_rf_folder(tmp_path, m3_ua=180 * 9.0, halves=(35 * 4.0, 35 * 16.0), gates=(0.80, 0.84, 0.82))
+
+    from heron import post_rf
+
+    values = post_rf.figures(tmp_path)
+    assert values["replica_interpolated_ua_um"] == pytest.approx(9.0)
+    assert values["m3_interpolated_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+    write_rf_folder(tmp_path, m3_ua=180 * 9.0, halves=(35 * 16.0, 35 * 4.0), gates=(0.84, 0.80, 0.83))
     from heron.data import MeasurementError
     with pytest.raises(MeasurementError, match="between"):
         post_rf.figures(tmp_path)
-    write_rf_folder(tmp_path, m1_ua=960 * 9.0, m3_ua=180 * 9.0, halves=(35 * 4.0, 35 * 16.0),
-                    gates=(0.80, 0.84, 0.83))
-    assert post_rf.figures(tmp_path)["replica_density_ua_um"] == pytest.approx(3.5 ** 2)
+    write_rf_folder(tmp_path, m3_ua=180 * 9.0, halves=(35 * 4.0, 35 * 16.0), gates=(0.80, 0.84, 0.83))
+    assert post_rf.figures(tmp_path)["replica_interpolated_ua_um"] == pytest.approx(3.5 ** 2)
+
+
+def test_rf_post_fails_without_the_replica_fingers(tmp_path):
+    write_rf_folder(tmp_path)
+    (tmp_path / "replica.txt").write_text("1.8 150 1.8 35 1.8 0.5 1.8 250 1.8 35 1.8 0.47 "
+                                          "1.8 0.80 1.8 0.84 1.8 0.82\n")
+
+    from heron import post_rf
+    from heron.data import MeasurementError
+
+    with pytest.raises(MeasurementError, match="replica.txt"):
+        post_rf.figures(tmp_path)
+    write_rf_folder(tmp_path, probe_ua=0.0)
+    with pytest.raises(MeasurementError, match="not positive"):
+        post_rf.figures(tmp_path)
 
 
 def test_rf_post_fails_without_the_replica_operating_point(tmp_path):
