@@ -12,8 +12,8 @@ xc6 g6 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, mirror noise ends near 
 
 * follower and sink
 xc5 d2 g5 sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, rf_out is set by the replica, not by stage 2
-xm5 vdd g5 rf_out vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=100 ad=29.3 as=29.3 pd=231 ps=231  $ 1.5 mA, 100 replica fingers
-xm6 rf_out g6 vss vss sky130_fd_pr__nfet_01v8 w=52 l=0.5 nf=26 ad=7.54 as=8.12 pd=59.54 ps=64.12  $ 26 times the vbsf diode; L of 0.5 um halves its gm and so its noise at rf_out
+xm5 vdd g5 rf_out vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=100 ad=29.3 as=29.3 pd=231 ps=231  $ 1.73 mA, 100 replica fingers
+xm6 rf_out g6 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28  $ 30 times the vbsf diode, 1.73 mA; L of 0.5 um halves its gm, and its noise at rf_out over gm5 falls as 1/I
 
 cw_g5 g5 vss 10f  $ wire estimate
 cw_vsr vsr vss 5f  $ wire estimate

@@ -454,6 +454,14 @@ Replica halves 21 mV over M3's Vds
    the nominal errors can only move by the codes that the other corners land on; they are in the
    CI run.
 
+   The CI run of b11f8ac (``.ci/run`` on a clean clone, extracted core) then gave row m3_density
+   -0.12 % (ff_cold) to -1.49 % (ss_cold), nominal calibration errors of -0.16 dB (tt_hot_reslow,
+   code 18) to +0.54 dB (ff_cold, code 8), and row cal_gain_error_mismatch met at all 32 samples,
+   -0.69 to +1.00 dB (ss_cold sample 1 at +0.998 dB). The samples whose parts were drawn alike
+   in both runs give the same figure, and ss_hot samples 2 and 3, which had landed two to three
+   codes low, moved from -1.74 and -2.81 dB to -0.58 and -0.67 dB: with the halves over M3's Vds,
+   the mismatch of their cascodes moved the balance as well.
+
 Noise figure over 5 dB on mismatch samples at ss_hot
    The rf bench with 8 samples at ss_hot (``signoff sim signoff/heron.toml rf --corner ss_hot``,
    extracted core) gave 4.72 to 5.09 dB, 4.96 dB without mismatch. The extracted core adds about
@@ -478,6 +486,14 @@ Noise figure over 5 dB on mismatch samples at ss_hot
    is a new netlist and so a new draw of the parts, and the highest sample stays at code 9 or 10.
    What is left is the spread of the calibrated code, that is the replica's mismatch, so the row
    stays pending with the figure of the last run.
+
+   With the replica cascodes at 10 and 30 fingers the CI run of b11f8ac gave 4.64 to 5.0034 dB, one
+   of 8 over (sample 3, code 10), with the highest noise at 2.5 GHz, where the follower still
+   carries 13.4 % of the added noise. Fix: the sink M6 at 30 fingers instead of 26 (1.73 mA
+   instead of 1.5 mA). The sink's noise current meets 1/gm5 at rf_out, and with gm5 and gm6 both
+   following the current its noise power there falls as 1/I. The same rf bench at ss_hot now gives
+   4.75 dB nominal and 4.62 to 4.97 dB over the 8 samples (``signoff sim signoff/heron.toml rf
+   --corner ss_hot``), with rf_out at 0.553 V against 0.562 V and the supply current 0.22 mA higher.
 
 Crossings
    ``make crossings`` runs each block's shortest bench at five crossings (``doc/crossings.md``).
