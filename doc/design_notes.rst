@@ -459,8 +459,8 @@ Replica halves 21 mV over M3's Vds
    code 18) to +0.54 dB (ff_cold, code 8), and row cal_gain_error_mismatch met at all 32 samples,
    -0.69 to +1.00 dB (ss_cold sample 1 at +0.998 dB). The samples whose parts were drawn alike
    in both runs give the same figure, and ss_hot samples 2 and 3, which had landed two to three
-   codes low, moved from -1.74 and -2.81 dB to -0.58 and -0.67 dB: with the halves over M3's Vds,
-   the mismatch of their cascodes moved the balance as well.
+   codes low, moved from -1.74 and -2.81 dB to -0.58 and -0.67 dB. Why those two samples moved so
+   much was not isolated; the cascodes and their dummies are new instances and so new draws.
 
 Noise figure over 5 dB on mismatch samples at ss_hot
    The rf bench with 8 samples at ss_hot (``signoff sim signoff/heron.toml rf --corner ss_hot``,
