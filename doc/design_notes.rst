@@ -457,7 +457,7 @@ Replica halves 21 mV over M3's Vds
    The CI run of b11f8ac (``.ci/run`` on a clean clone, extracted core) then gave row m3_density
    -0.12 % (ff_cold) to -1.49 % (ss_cold), nominal calibration errors of -0.16 dB (tt_hot_reslow,
    code 18) to +0.54 dB (ff_cold, code 8), and row cal_gain_error_mismatch met at all 32 samples,
-   -0.69 to +1.00 dB (ss_cold sample 1 at +0.998 dB). 21 of the 32 samples give the same figure
+   -0.69 to +1.00 dB (ss_cold sample 1 at +0.998 dB). 22 of the 32 samples give the same figure
    within 2 mdB in both CI runs, and ss_hot samples 2 and 3, which had landed two to three
    codes low, moved from -1.74 and -2.81 dB to -0.58 and -0.67 dB. Why those two samples moved so
    much was not isolated; the cascodes and their dummies are new instances and so new draws.
