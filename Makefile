@@ -12,7 +12,7 @@ CORNERS := tt,ss_hot,ss_cold,ff_cold,tt_hot_reslow
 CROSSINGS := ss_cold_reslow,ff_hot_lowv_reshigh,ff_hot_lowv_reslow,tt_cold_highv,ss_hot_reslow
 BLOCK_BENCHES := stage1 stage2_chain replica_balance comparator startup bias_loop rf calibration
 
-.PHONY: all venv cosim model test calibration rf logic flow signoff zopt layout code-sweep crossings model-records datasheet clean
+.PHONY: all venv cosim model test calibration rf logic flow signoff zopt layout merged code-sweep crossings model-records datasheet clean
 
 all: cosim model
 
@@ -38,16 +38,16 @@ $(COSIM): rtl/heron_cal.sv rtl/heron_cal_cosim.sv
 test: venv cosim
 	$(PYTHON) -m pytest -q tests
 
-calibration: venv cosim layout
+calibration: venv cosim merged
 	signoff sim signoff/heron.toml calibration --corner tt --samples 0
 
-rf: venv layout
+rf: venv merged
 	signoff sim signoff/heron.toml rf --corner tt
 
 logic: venv
 	$(PYTHON) benches/logic.py
 
-signoff: venv cosim layout
+signoff: venv cosim merged
 	signoff run signoff/heron.toml
 
 layout: $(BUILD)/gds/heron_core.gds
@@ -55,21 +55,30 @@ layout: $(BUILD)/gds/heron_core.gds
 $(BUILD)/gds/heron_core.gds: layout/heron_core.py | $(VENV)/installed
 	$(PYTHON) layout/heron_core.py $@
 
+# The benches simulate Magic's extraction with its parallel fingers merged; merged= keeps
+# signoff extract from handing back the merged netlist itself.
+merged: $(BUILD)/merged/heron_core.spice
+
+$(BUILD)/merged/heron_core.spice: $(BUILD)/gds/heron_core.gds design/merge_fingers.py cells/heron_core.spice \
+		cells/lna_stage1.spice cells/lna_stage2.spice cells/bias_mirror.spice
+	signoff extract signoff/heron_core.toml heron_core -D merged= --to $(BUILD)/magic --out $(BUILD)/magic/log
+	$(PYTHON) -m design.merge_fingers $(BUILD)/magic/heron_core.spice $@
+
 zopt: venv
 	$(PYTHON) design/zopt.py
 
-code-sweep: venv layout
+code-sweep: venv merged
 	signoff sim signoff/heron.toml code_sweep --corner $(CORNERS) -j 2 --out $(BUILD)/code_sweep
 	$(PYTHON) -m design.code_sweep $(BUILD)/code_sweep/spec/code_sweep > doc/code_sweep.md
 
-crossings: venv cosim layout
+crossings: venv cosim merged
 	signoff sim design/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out $(BUILD)/crossings
 	$(PYTHON) -m design.crossings $(BUILD)/crossings > doc/crossings.md
 
 flow:
 	$(PYTHON) benches/flow.py
 
-model-records: venv layout
+model-records: venv merged
 	signoff sim signoff/heron.toml model --corner tt --samples 0 --out $(BUILD)/model_records
 	$(PYTHON) -m design.model_records $(BUILD)/model_records/spec/model/tt > doc/model_records.md
 

@@ -81,8 +81,8 @@ alterparam vbal = $&vmi
 reset
 op
 let const.dvm = v(inp) - v(inn)
-let gm_sum = @m.xrep.xh1_0.msky130_fd_pr__nfet_01v8[gm] + @m.xrep.xh2_1.msky130_fd_pr__nfet_01v8[gm]
-let id_sum = @m.xrep.xh1_0.msky130_fd_pr__nfet_01v8[id] + @m.xrep.xh2_1.msky130_fd_pr__nfet_01v8[id]
+let gm_sum = @m.xrep.xh1.msky130_fd_pr__nfet_01v8[gm] + @m.xrep.xh2.msky130_fd_pr__nfet_01v8[gm]
+let id_sum = @m.xrep.xh1.msky130_fd_pr__nfet_01v8[id] + @m.xrep.xh2.msky130_fd_pr__nfet_01v8[id]
 let const.halfgm = gm_sum/id_sum
 setplot const
 let slope = (dvp - dvm)/1m

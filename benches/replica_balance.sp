@@ -40,33 +40,23 @@ let vb = (lo + hi)/2
 alterparam vbal = $&vb
 reset
 op
-* each half is 56 single fingers, xh1_0 to xh1_55 and xh2_0 to xh2_55
-let i1 = 0
-let i2 = 0
-let k = 0
-while k < 56
-  set finger = "$&k"
-  set device1 = "@m.xrep.xh1_{$finger}.msky130_fd_pr__nfet_01v8[id]"
-  set device2 = "@m.xrep.xh2_{$finger}.msky130_fd_pr__nfet_01v8[id]"
-  let i1 = i1 + $device1
-  let i2 = i2 + $device2
-  let k = k + 1
-end
+let i1 = @m.xrep.xh1.msky130_fd_pr__nfet_01v8[id]
+let i2 = @m.xrep.xh2.msky130_fd_pr__nfet_01v8[id]
 let step = v(xrep.g2) - v(xrep.g1)
 let step_mv = 1000*step
 let gm_eff = (i2 - i1)/step
 let r_unit = 1/(-i(vtest))
 let rd = 4*r_unit
 let gm_rd = gm_eff*rd
-let it = 124*@m.xrep.xnt_0.msky130_fd_pr__nfet_01v8[id]
-let iv = 8*@m.xrep.xnv_0.msky130_fd_pr__nfet_01v8[id]
+let it = @m.xrep.xnt.msky130_fd_pr__nfet_01v8[id]
+let iv = @m.xrep.xnv.msky130_fd_pr__nfet_01v8[id]
 let ratio = it/iv
 let density = (i1 + i2)/560
 let density_ua = density*1e6
 let vds_h1 = v(xrep.h1)
 let vds_h2 = v(xrep.h2)
-let casc1 = v(inp) - v(xrep.h1) - @m.xrep.xc1_0.msky130_fd_pr__nfet_01v8[vdsat]
-let casc2 = v(inn) - v(xrep.h2) - @m.xrep.xc2_0.msky130_fd_pr__nfet_01v8[vdsat]
+let casc1 = v(inp) - v(xrep.h1) - @m.xrep.xc1.msky130_fd_pr__nfet_01v8[vdsat]
+let casc2 = v(inn) - v(xrep.h2) - @m.xrep.xc2.msky130_fd_pr__nfet_01v8[vdsat]
 let vinp = v(inp)
 let offset = v(vb2) - v(xrep.c)
 echo "vb2_balance = $&vb"

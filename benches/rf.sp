@@ -35,18 +35,12 @@ xload2 sp_out 0 mixer_load
 cblock2 sp_out port2 10u
 vport2 port2 0 dc 0 ac 0 portnum 2 z0 50
 
-* Replica fingers at vb2, for M3's density against the replica's at M3's gate voltage: seven
-* single 5 um fingers as the replica writes them, sources at vss, gates on vb2 and drains held at
-* the mean Vds of the two halves. Their drain current flows into the ideal source, so they load
-* the amplifier only by about 10 fF of gate on vb2, a node held by tens of pF.
+* Replica fingers at vb2
+* Seven of the replica's fingers with gates on vb2 and drains held at the halves' mean Vds read
+* the replica's density at M3's gate voltage. Their current flows into the ideal source, so they
+* load the amplifier only by their gate, about 45 fF on a node that carries about 1 pF.
 bprobe probe_d 0 v = 0.5*(v(xdut.xreplica.h1) + v(xdut.xreplica.h2))
-xprobe_0 probe_d xdut.vb2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xprobe_1 probe_d xdut.vb2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xprobe_2 probe_d xdut.vb2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xprobe_3 probe_d xdut.vb2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xprobe_4 probe_d xdut.vb2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xprobe_5 probe_d xdut.vb2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
-xprobe_6 probe_d xdut.vb2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457
+xprobe probe_d xdut.vb2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457 m=7 mult=7
 
 .include cells/heron_lna.spice
 .options sparse
@@ -73,17 +67,17 @@ echo "code = $&code"
 alterparam code = $&code
 reset
 op
-let half1_ua = 1e6*@m.xdut.xreplica.xh1_0.msky130_fd_pr__nfet_01v8[id]
-let half1_um = 1e6*@m.xdut.xreplica.xh1_0.msky130_fd_pr__nfet_01v8[w]
-let half1_vds = @m.xdut.xreplica.xh1_0.msky130_fd_pr__nfet_01v8[vds]
-let half2_ua = 1e6*@m.xdut.xreplica.xh2_1.msky130_fd_pr__nfet_01v8[id]
-let half2_um = 1e6*@m.xdut.xreplica.xh2_1.msky130_fd_pr__nfet_01v8[w]
-let half2_vds = @m.xdut.xreplica.xh2_1.msky130_fd_pr__nfet_01v8[vds]
+let half1_ua = 1e6*@m.xdut.xreplica.xh1.msky130_fd_pr__nfet_01v8[id]
+let half1_um = 1e6*@m.xdut.xreplica.xh1.msky130_fd_pr__nfet_01v8[w]*@m.xdut.xreplica.xh1.msky130_fd_pr__nfet_01v8[m]
+let half1_vds = @m.xdut.xreplica.xh1.msky130_fd_pr__nfet_01v8[vds]
+let half2_ua = 1e6*@m.xdut.xreplica.xh2.msky130_fd_pr__nfet_01v8[id]
+let half2_um = 1e6*@m.xdut.xreplica.xh2.msky130_fd_pr__nfet_01v8[w]*@m.xdut.xreplica.xh2.msky130_fd_pr__nfet_01v8[m]
+let half2_vds = @m.xdut.xreplica.xh2.msky130_fd_pr__nfet_01v8[vds]
 let gate1 = v(xdut.xreplica.g1)
 let gate2 = v(xdut.xreplica.g2)
 let stage_gate = v(xdut.vb2)
 let probe_ua = -1e6*i(bprobe)
-let probe_um = 7e6*@m.xprobe_0.msky130_fd_pr__nfet_01v8[w]
+let probe_um = 1e6*@m.xprobe.msky130_fd_pr__nfet_01v8[w]*@m.xprobe.msky130_fd_pr__nfet_01v8[m]
 let probe_vds = v(probe_d)
 wrdata replica.txt half1_ua half1_um half1_vds half2_ua half2_um half2_vds gate1 gate2 stage_gate probe_ua probe_um probe_vds
 

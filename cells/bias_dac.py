@@ -2,10 +2,10 @@
 """Types out cells/bias_dac.spice, whose mirrors are repeated unit instances."""
 from pathlib import Path
 
-from junctions import junctions
+from junctions import group, junctions
 
-# Every mirror device is one unit instance, because the kit's process corners
-# shift a multi-finger device by its total width and would skew the binary weights.
+# Mirror units are 1/1 um fingers written as groups, never as nf devices, because the kit's
+# process corners shift a multi-finger device by its total width and would skew the binary weights.
 UNIT = "sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 BITS = [(0, 1), (1, 2), (2, 4), (3, 8), (4, 16)]
 
@@ -21,7 +21,7 @@ def pfet(name, d, g, s, width, length, fingers=1):
 
 
 def units(prefix, drain, count):
-    return [f"{prefix}_{i} {drain} x vss vss {UNIT}" for i in range(count)]
+    return [group(prefix, drain, "x", "vss", "nfet", 1, 1, count)]
 
 
 lines = [
@@ -63,11 +63,9 @@ for bit, weight in BITS:
 
 lines += [
     "",
-    "* wire estimate",
+    "* wire estimates",
     "cw_x x vss 30f",
-    "* wire estimate",
     "cw_iref iref vss 30f",
-    "* wire estimate",
     "cw_ib ib vss 20f",
     ".ends bias_dac",
 ]

@@ -9,3 +9,22 @@ def junctions(width, fingers):
     fmt = lambda x: f"{x:.4f}".rstrip("0").rstrip(".")
     return (f"ad={fmt(drains * finger * 0.29)} as={fmt(sources * finger * 0.29)} "
             f"pd={fmt(2 * drains * (finger + 0.29))} ps={fmt(2 * sources * (finger + 0.29))}")
+
+
+def group(name, d, g, s, kind, finger, length, count, area=None, perimeter=None, note=""):
+    """count identical fingers on the same nets as one kit instance of one finger, m = mult = count.
+
+    Fingers stay single in the card because the kit takes its corner shift and bin from the
+    instance's total width, which makes an nf instance carry another current than its fingers.
+    mult sets the group's mismatch sigma to that of count independent units; m alone would give the
+    whole group one unit's draw.
+    """
+    body = "vdd" if kind == "pfet" else "vss"
+    fmt = lambda x: f"{x:.4f}".rstrip("0").rstrip(".")
+    area = finger * 0.29 if area is None else area
+    perimeter = 2 * (finger + 0.29) if perimeter is None else perimeter
+    line = (f"{name} {d} {g} {s} {body} sky130_fd_pr__{kind}_01v8 w={fmt(finger)} l={fmt(length)} "
+            f"ad={fmt(area)} as={fmt(area)} pd={fmt(perimeter)} ps={fmt(perimeter)}")
+    if count > 1:
+        line += f" m={count} mult={count}"
+    return line + (f"  $ {note}" if note else "")
