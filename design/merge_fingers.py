@@ -26,12 +26,9 @@ def is_transistor(model):
 def merge(lines):
     """The netlist with every group of transistors on the same nets, size and body as one instance.
 
-    A group is written as one finger of the kit's device with m and mult set to the group's count,
-    with the group's junctions summed and shared out per finger. We keep each finger's own w and
-    nf = 1 because the kit's cards take their corner shift and bin from the instance's width, so an
-    nf instance does not carry the current of its fingers (a seven-finger instance differs from
-    seven single fingers by -24 to +75 %). mult carries the mismatch, whose sigma the kit scales
-    with 1/sqrt(l w mult).
+    A group is one finger of the kit's device with m = mult = count and the group's junctions shared
+    out per finger. It stays one finger because the kit scales each corner's threshold shift by the
+    instance's total width, which moves an nf instance's current by several % at ss and ff.
     """
     groups = defaultdict(list)
     order = []
