@@ -61,8 +61,11 @@ def figures(folder):
     if edges.size < 2:
         raise MeasurementError("fewer than two clock edges after enable")
     period = edges[1] - edges[0]
+    # Every search sets bit 3 at its first decision, so a code that never moves is a dead search
     final = tone.last_change(time[time > enabled_at], [bit[time > enabled_at] for bit in code_bits], supply / 2)
-    settle = 0 if final is None else int(np.floor((final - edges[0]) / period + 1e-6)) + 1
+    if final is None:
+        raise MeasurementError("the code never moved after enable; the search did not run")
+    settle = int(np.floor((final - edges[0]) / period + 1e-6)) + 1
     code = sum(1 << (4 - index) for index, bit in enumerate(code_bits) if bit[-1] > supply / 2)
 
     return {

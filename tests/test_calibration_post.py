@@ -7,7 +7,7 @@ SUPPLY = 1.8
 PERIOD = 50e-9
 
 
-def write_run(folder, gains_db=(15.0, 17.0), last_change_edge=9, final_code=11, bursts=((100e-9, 130e-9), (900e-9, 930e-9))):
+def write_run(folder, gains_db=(15.0, 17.0), last_change_edge=9, final_code=11, bursts=((100e-9, 130e-9), (900e-9, 930e-9)), stuck_code=None):
     time = np.arange(0, 1000e-9, 20e-12)
     emf = np.zeros(time.size)
     load = np.zeros(time.size)
@@ -22,6 +22,8 @@ def write_run(folder, gains_db=(15.0, 17.0), last_change_edge=9, final_code=11, 
     code = np.full(time.size, 16)
     code[time > first_edge + (last_change_edge - 1) * PERIOD + 3e-9] = final_code
     code[(time > first_edge + 3e-9) & (time < first_edge + (last_change_edge - 1) * PERIOD + 3e-9)] = 8
+    if stuck_code is not None:
+        code[:] = stuck_code
     bits = [np.where((code >> bit) & 1, SUPPLY, 0.0) for bit in (4, 3, 2, 1, 0)]
     columns = []
     for vector in [emf, load, clock, enable, *bits]:
@@ -51,3 +53,11 @@ def test_one_burst_fails(tmp_path):
     write_run(tmp_path, bursts=((100e-9, 130e-9),))
     with pytest.raises(post_calibration.MeasurementError, match="two tone bursts"):
         post_calibration.figures(tmp_path)
+
+
+@pytest.mark.parametrize("stuck_code", [16, 0, 31])
+def test_code_that_never_moves_fails(tmp_path, stuck_code):
+    write_run(tmp_path, stuck_code=stuck_code)
+    with pytest.raises(post_calibration.MeasurementError, match="never moved"):
+        post_calibration.figures(tmp_path)
+
