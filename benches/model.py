@@ -111,7 +111,10 @@ def read_code(log):
     codes = [line.split("=")[1] for line in log.splitlines() if line.strip().startswith("code =")]
     if len(codes) != 1:
         raise MeasurementError("the replica search printed no code")
-    code = float(codes[0])
+    try:
+        code = float(codes[0])
+    except ValueError:
+        raise MeasurementError(f"the replica search printed code {codes[0].strip()!r}") from None
     if not code.is_integer() or not 0 <= code <= 31:
         raise MeasurementError(f"the replica search gave code {code}")
     return int(code)
