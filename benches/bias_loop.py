@@ -76,6 +76,22 @@ def deck(header, netlist_text):
     return text, netlist_text
 
 
+def margins(folder):
+    """Phase margin and crossover of every loop in every condition, by run name, and the least margin."""
+    found = {}
+    for condition, _, _ in CONDITIONS:
+        for probe, _, terminal in LOOPS:
+            stem = f"{probe}_{condition}"
+            # the series source holds the driving side 1 V below the device side
+            frequency, (forward,) = read_columns(folder / f"{stem}_v.txt", 1, complex_values=True)
+            back = forward - 1
+            current_frequency, (current,) = read_columns(folder / f"{stem}_i.txt", 1, complex_values=True)
+            if len(current_frequency) != len(frequency):
+                raise MeasurementError(f"{stem}: the two runs have different sweeps")
+            found[stem] = phase_margin(frequency, loop_gain(back, forward, current, terminal == "drain"))
+    return found, min(margin for margin, _ in found.values())
+
+
 def main():
     try:
         header, netlist, folder = environment()
@@ -87,20 +103,10 @@ def main():
         if done.returncode != 0 or "Error" in done.stdout + done.stderr:
             raise MeasurementError(f"ngspice failed, see {folder / 'ngspice.log'}")
 
-        least = None
-        for condition, _, _ in CONDITIONS:
-            for probe, _, terminal in LOOPS:
-                stem = f"{probe}_{condition}"
-                # the series source holds the driving side 1 V below the device side
-                frequency, (forward,) = read_columns(folder / f"{stem}_v.txt", 1, complex_values=True)
-                back = forward - 1
-                current_frequency, (current,) = read_columns(folder / f"{stem}_i.txt", 1, complex_values=True)
-                if len(current_frequency) != len(frequency):
-                    raise MeasurementError(f"{stem}: the two runs have different sweeps")
-                margin, crossover = phase_margin(frequency, loop_gain(back, forward, current, terminal == "drain"))
-                print(f"{stem}_phase_margin_deg = {margin:.2f}")
-                print(f"{stem}_crossover_mhz = {crossover / 1e6:.4g}")
-                least = margin if least is None else min(least, margin)
+        found, least = margins(folder)
+        for stem, (margin, crossover) in found.items():
+            print(f"{stem}_phase_margin_deg = {margin:.2f}")
+            print(f"{stem}_crossover_mhz = {crossover / 1e6:.4g}")
         print(f"phase_margin_deg = {least:.2f}")
     except (MeasurementError, OSError, subprocess.TimeoutExpired) as error:
         print(f"error: bias_loop: {error}", file=sys.stderr)
