@@ -183,6 +183,13 @@ def retime(corner, libraries, results, folder):
     return read_slack(done.stdout)
 
 
+def worst_slack(slack):
+    """(setup, hold) in ns, each the least over the corners of {corner: (setup, hold)}."""
+    if not slack:
+        raise FlowError("no corner was timed")
+    return min(setup for setup, _ in slack.values()), min(hold for _, hold in slack.values())
+
+
 def main():
     try:
         read_derates(read_text(CONSTRAINTS))
@@ -200,6 +207,7 @@ def main():
         drc = read_drc_count(work / "logs" / PLATFORM / DESIGN / VARIANT / "5_2_route.json",
                              work / "reports" / PLATFORM / DESIGN / VARIANT / "5_route_drc.rpt")
         slack = {corner: retime(corner, views, results, folder) for corner, views in libraries.items()}
+        worst_setup, worst_hold = worst_slack(slack)
     except (FlowError, OSError, subprocess.TimeoutExpired) as error:
         print(f"error: flow: {error}", file=sys.stderr)
         return 1
@@ -208,8 +216,8 @@ def main():
         print(f"setup_slack_{corner}_ns = {setup:.4f}")
         print(f"hold_slack_{corner}_ns = {hold:.4f}")
     print(f"drc_violations = {drc}")
-    print(f"setup_slack_ns = {min(setup for setup, _ in slack.values()):.4f}")
-    print(f"hold_slack_ns = {min(hold for _, hold in slack.values()):.4f}")
+    print(f"setup_slack_ns = {worst_setup:.4f}")
+    print(f"hold_slack_ns = {worst_hold:.4f}")
     return 0
 
 

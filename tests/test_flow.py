@@ -95,3 +95,18 @@ def test_a_weaker_or_missing_derate_fails():
         flow.read_derates("\n".join(line for line in text.splitlines() if "-early" not in line))
     with pytest.raises(flow.FlowError, match="not understood"):
         flow.read_derates(text.replace("-early -cell_delay -net_delay", "-early -cell_delay"))
+
+
+@pytest.mark.parametrize("slack, worst", [
+    ({"slow": (12.4, 0.31), "fast": (28.8, 0.10)}, (12.4, 0.10)),
+    ({"slow": (28.8, 0.10), "fast": (12.4, 0.31)}, (12.4, 0.10)),
+    ({"slow": (-0.5, 0.20), "fast": (3.0, -0.02)}, (-0.5, -0.02)),
+    ({"slow": (3.0, -0.02), "fast": (-0.5, 0.20)}, (-0.5, -0.02)),
+])
+def test_worst_slack_is_the_least_of_each_kind(slack, worst):
+    assert flow.worst_slack(slack) == worst
+
+
+def test_no_timed_corner_fails():
+    with pytest.raises(flow.FlowError, match="no corner"):
+        flow.worst_slack({})
