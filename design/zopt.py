@@ -60,12 +60,18 @@ rl{tag} l{tag} lb 20k
 """
 
 
-def build_deck(freqs, ls, corner, temp, cells, m1_width):
-    lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                       "sky130A/libs.tech/combined/sky130.lib.spice")
+def model_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DesignError("PDK_ROOT is not set; point it at the folder that holds sky130A")
+    lib = os.path.join(root, "sky130A/libs.tech/combined/sky130.lib.spice")
     if not os.path.isfile(lib):
         raise DesignError(f"model library not found: {lib}")
+    return lib
 
+
+def build_deck(freqs, ls, corner, temp, cells, m1_width):
+    lib = model_library()
     lines = [
         "zopt extraction of lna_stage1",
         f".lib {lib} {corner}",

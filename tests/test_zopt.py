@@ -1,0 +1,32 @@
+import subprocess
+import sys
+
+import pytest
+
+from design import zopt
+from tests.conftest import ROOT
+
+
+def test_unset_kit_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(zopt.DesignError, match="PDK_ROOT is not set"):
+        zopt.build_deck(zopt.frequencies(1e9, 2e9, 0.5e9), zopt.LS_DEFAULT, "tt", 27, ROOT / "cells", 960.0)
+    monkeypatch.setenv("PDK_ROOT", "")
+    with pytest.raises(zopt.DesignError, match="PDK_ROOT is not set"):
+        zopt.model_library()
+
+
+def test_kit_root_without_the_models_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(zopt.DesignError, match="model library not found"):
+        zopt.model_library()
+
+
+def test_the_command_fails_and_writes_nothing(tmp_path):
+    environment = {"PATH": "/usr/bin:/bin"}
+    done = subprocess.run([sys.executable, str(ROOT / "design" / "zopt.py"), "--out", str(tmp_path / "doc"),
+                           "--keep", str(tmp_path / "run")], env=environment, capture_output=True, text=True,
+                          timeout=60)
+    assert done.returncode == 1
+    assert "PDK_ROOT is not set" in done.stderr
+    assert not (tmp_path / "doc").exists()
