@@ -51,6 +51,7 @@ xload rf_out 0 mixer_load
 
 
 .control
+set num_threads=1
 * Power from 1750 to 1890 ns, after the search and before the second burst
 tran 20p 1935n 0 1n
 meas tran supply_a avg i(vdd) from=1750n to=1890n

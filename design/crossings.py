@@ -32,9 +32,10 @@ SHOWN = {
 }
 
 
-# Benches whose decks hold heron_core, and the words above an extracted heron_core
+# Benches whose decks hold heron_core, and the words that signoff writes above an extracted
+# heron_core: Magic's own netlist, or the project's merged one
 CORE_BENCHES = ("startup", "bias_loop", "rf", "calibration")
-EXTRACTED = "extracted by Magic"
+EXTRACTED = ("extracted by Magic", "extracted by the project")
 
 
 def core_source(run):
@@ -54,11 +55,11 @@ def core_source(run):
         if not line.lstrip().startswith("*"):
             break
         above.append(line)
-    if any(EXTRACTED in line for line in above):
+    if any(words in line for line in above for words in EXTRACTED):
         return "extracted"
     # Another extraction is refused rather than taken for the schematic
     if any("extracted" in line for line in above):
-        raise RunError(f"{path}: heron_core comes from an extraction that does not say {EXTRACTED!r}")
+        raise RunError(f"{path}: heron_core comes from an extraction that says neither {' nor '.join(map(repr, EXTRACTED))}")
     return "schematic"
 
 

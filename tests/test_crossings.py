@@ -37,7 +37,7 @@ def test_core_source_from_the_netlist(tmp_path, netlist, source):
 
 @pytest.mark.parametrize("netlist, message", [
     ("cells_no_core.spice", "0 subcircuits heron_core"),
-    ("cells_unnamed_extraction.spice", "does not say 'extracted by Magic'"),
+    ("cells_unnamed_extraction.spice", "says neither 'extracted by Magic' nor 'extracted by the project'"),
 ])
 def test_netlist_without_a_named_core_fails(tmp_path, netlist, message):
     with pytest.raises(RunError, match=message):
