@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the
-plan. They worked concrete cases by hand from the kit's model files and reported only faults they
-could show. A second round on the same plan added cases S1 to S4. The table keeps each case, its
+The plan was reviewed before any design work against the specification and the plan alone. Each
+case was worked from the kit's model files without simulation, and only faults that a case could
+show were kept. A second round on the same plan added cases S1 to S4. The table keeps each case, its
 severity, the fix, and the run or test that now covers it. Where a case is not covered yet, the
 reason is given and the item stays in ``signoff/pending``.
 
@@ -50,7 +50,9 @@ First round
      - A replica of 8 um by 0.15 um has 5 % current mismatch, so the worst of 32 samples moves the
        gain by 0.9 dB.
      - serious
-     - Replica halves of at least 20 um2 each, in common centroid.
+     - Replica halves of at least 20 um2 each, now 56 fingers of 5 um by 0.15 um (42 um2). The
+       replica is not drawn yet. In the schematic each half's fingers stand in groups of seven,
+       in ABBA order with the other half's.
      - Row cal_gain_error_mismatch, 8 samples at 4 corners.
    * - R5
      - Kickback of the comparator through 140 fF steps the replica node by 0.23 V, about 7 LSB.
@@ -77,8 +79,8 @@ First round
      - Gain taken in stage 1, stage 2 near unity at the top of the band.
      - rf bench NF at every corner (row noise_figure, met after case C4). The rf bench prints the
        noise shares at 0.8 and 2.5 GHz. The drawn core's devices carry extracted names, so they
-       form one share, and the split inside the core (design notes, "Coil beside R1") comes from
-       schematic runs.
+       form one share, and the split inside the core (Design notes, section "Coil beside R1")
+       comes from schematic runs.
    * - R9
      - A source resistor written with temp=16.85 takes its noise at 290 + 27 K in ngspice-45.
      - moderate
@@ -98,7 +100,7 @@ First round
      - A continuous tone makes each calibration run 70 to 140 s.
      - moderate
      - Tone on only in two 30 ns bursts.
-     - CPU time of one tt run recorded in the README.
+     - CPU time of one tt run, recorded in the README under "CI cost".
    * - R12
      - A pfet input pair at 0.6 V common mode has no overdrive at ss_cold, and a decision can take
        16 ns.
@@ -124,10 +126,10 @@ Second round
        has high resistors, which hides it.
      - serious
      - Fixed cell of 12 units, I_B = Iref (12 + code)/32, typical near code 11, so code 31 gives
-       1.87 times the typical current.
+       1.87 times the typical current. The cell later went to 8 units (P5).
      - Corner tt_hot_reslow (tt, 1.8 V, 85 C, resistors and capacitors low) in the project's
-       configuration, so every row without its own corner list runs there. The search lands at
-       code 20 there.
+       configuration, so every row without its own corner list runs there. The CI run of b163c29
+       calibrates to code 18 there.
    * - S2
      - Stage 2 is mostly inductive at 1.6 GHz, so holding gm R does not hold its gain over the
        resistor corners (0.9 dB low with resistors 15 % high).
@@ -135,7 +137,7 @@ Second round
      - Not borne out once the stage copies were fixed (case C9 below): holding gm3 R2 through a
        replica that copies M3 leaves a few tenths of a dB, and a threshold term made it worse. No
        threshold term is built.
-     - Rows cal_gain_error at five corners; ``make code-sweep`` (``doc/code_sweep.md``).
+     - Rows cal_gain_error at five corners; ``make code-sweep`` ("Gain against code").
    * - S3
      - A stale G_typ lets the calibration rows pass with errors up to 2 dB.
      - moderate
@@ -147,7 +149,9 @@ Second round
      - serious
      - The replica tail, its diode and their mirrors are switched off by cal_on, a new port of
        heron_lna driven by heron_cal, high only during the search. The search current is
-       budgeted on its own (1.8 mA in the tail at typical).
+       budgeted on its own (1.8 mA in the tail at typical). The tail was later removed (C6), and
+       cal_on now drives the cascodes' gates and one common source switch under the replica's
+       mirrors.
      - Row power, measured after the search in the calibration bench.
 
 Review of the first cut
@@ -181,8 +185,8 @@ failing cases are schematic runs of that cut.
      - serious
      - The replica takes its gates from stage 2's bias node, so stage 2's copy error falls inside
        the loop; larger comparator pair and latch; pfet units at lower density.
-     - Row cal_gain_error_mismatch, 8 samples at 4 corners; the 24-sample tt record in
-       ``doc/mismatch.md``.
+     - Row cal_gain_error_mismatch, 8 samples at 4 corners; the 24-sample tt record in "Mismatch
+       of the calibration".
    * - C3
      - Mismatch moved the code and with it power and the match, and only the gain row carried
        samples.
@@ -220,13 +224,13 @@ failing cases are schematic runs of that cut.
        resistors the stage mirrors kept 14 mV over Vdsat.
      - moderate
      - Fixed cell of 8 units; mirror headroom checked again with the new copies.
-     - ``make crossings`` (``doc/crossings.md``).
+     - ``make crossings`` ("Crossings").
    * - C9
      - Case S2 (stage 2 inductive, so gm R misses over the resistor corners) was not borne out once
        the copies were fixed.
      - moderate
      - No threshold term; the loop holds gm R of the gain devices through a faithful replica.
-     - ``make code-sweep`` (``doc/code_sweep.md``), gain against code at every corner.
+     - ``make code-sweep`` ("Gain against code"), gain against code at every corner.
 
 Review of the revised plan
 --------------------------
@@ -274,8 +278,8 @@ Review of the source coil and the single-finger replica
 
 The source coil Ls2 under M3 (with the M3 copy's source beside M3's), the replica written one
 finger to an instance, and the longer follower sink changed the plan, so they were reviewed in the
-same way, by a reviewer who had only the specification, the plan and a description of the change,
-working cases from the kit's model files and small decks of its own.
+same way, against the specification, the plan and a description of the change alone. The cases were
+worked from the kit's model files and small decks.
 
 .. list-table::
    :header-rows: 1

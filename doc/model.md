@@ -1,10 +1,11 @@
 # Verilog-A model of heron_lna
 
-`model/heron_lna.va` is a behavioural two-port from rf_in to rf_out, compiled by OpenVAF and loaded
-into ngspice as an OSDI device. It carries the amplifier's gain and pole pair against the bias code,
-its output noise, and a cubic term with a saturation above it. Every parameter is an instance
-parameter, and the model bench (`benches/model.py`) fits one set at the corner that it runs, from
-transistor runs of the whole heron_lna with the extracted core at that corner.
+`model/heron_lna.va` is a behavioural two-port from rf_in to rf_out, compiled by OpenVAF (`make
+model`) and loaded into ngspice as an OSDI device. It carries the amplifier's input resistance, its
+gain and pole pair against the bias code, its output noise, and a cubic term with a saturation above
+it. Every parameter is an instance parameter, and the model bench (`benches/model.py`) fits one set at
+the corner that it runs, from transistor runs of the whole heron_lna with the extracted core at that
+corner.
 
 ## Equations
 
@@ -45,6 +46,20 @@ The fit tells the model nothing about the band's lower edge. The input network r
 below 0.8 GHz, and the model holds its flat gain down to DC, so it is used from mid-band upward.
 c3, vsat and the noise are fitted at the calibrated code only.
 
+## Running it
+
+The transistor runs are .ac at the five codes and at the calibrated code, .noise at the calibrated
+code, and the single tones, all with the extracted core and the mixer gates on rf_out.
+`heron/model_fit.py` does the fitting. The bench writes the parameters to `model_parameters.csv` in its
+run folder, compiles the model there and runs it: .ac and .noise at 2.4 GHz, and the two tones of the
+intercept. It prints `iip3_dbm` and `gain_error_db` (model less transistors at 2.4 GHz) with the fitted
+figures beside them.
+
+```
+signoff sim signoff/heron.toml model --corner tt --samples 0    # about 130 s of one CPU
+make model-records
+```
+
 ## Conventions
 
 Input power is the available power of the 50 ohm source, P = A^2 / (8 x 50 ohm) for an EMF of
@@ -52,14 +67,13 @@ amplitude A, and a two-tone level is the power of each tone. The input IP3 is th
 lines of slope 1 through the fundamentals and of slope 3 through the larger IM3 product cross. The
 tones lie at 2.400 and 2.401 GHz and are read over 1 us on the model at two levels, 50 and 44 dB
 under the intercept that the single-tone fit predicts, where the model's fifth order no longer
-counts. The bench fails if the two levels do not show
-the slopes 1 and 3 within 0.15 and 0.45.
+counts. The bench fails if the two levels do not show the slopes 1 and 3 within 0.15 and 0.45.
 
 ## Results
 
 Model bench at each corner, model fitted on the extracted core (`signoff sim signoff/heron.toml
 model --corner CORNER --samples 0`). The transistor gain and noise figure are those of the same
-run at 2.4 GHz; the IIP3 is the model's two-tone figure.
+run at 2.4 GHz, and the IIP3 is the model's two-tone figure.
 
 | corner | code | transistor gain | model gain | error | fpole | qpole | NF, transistors / model | IIP3 |
 |---|---|---|---|---|---|---|---|---|
@@ -71,8 +85,8 @@ run at 2.4 GHz; the IIP3 is the model's two-tone figure.
 
 The gain agrees within 0.5 dB at every corner, and the intercept meets -14 dBm at every corner with
 the source coil Ls2 under M3. Without it stage 2 expanded and the intercept was -16.4 dBm at ff_cold
-(design notes, "Model and linearity"). One run takes about 130 s of one CPU, most of it in
-the transistors' tones.
+(Design notes, section "Model and linearity"). Most of a run's CPU time goes into the transistors'
+tones.
 
 `make model-records` sweeps the model to compression and runs the calibration error over 300
 mismatch samples on it, and writes them to "Model records".
