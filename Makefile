@@ -12,7 +12,10 @@ CORNERS := tt,ss_hot,ss_cold,ff_cold,tt_hot_reslow
 CROSSINGS := ss_cold_reslow,ff_hot_lowv_reshigh,ff_hot_lowv_reslow,tt_cold_highv,ss_hot_reslow
 BLOCK_BENCHES := stage1 stage2_chain replica_balance comparator startup bias_loop rf calibration
 
-.PHONY: all venv cosim model test calibration rf logic flow signoff zopt layout merged code-sweep crossings model-records datasheet clean
+.PHONY: all venv cosim model test calibration rf logic flow signoff zopt layout merged code-sweep crossings mismatch model-records datasheet clean
+
+# The commit that a record in doc/ was made from, marked when the tree outside doc/ differs from it
+RECORD_COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes')
 
 all: cosim model
 
@@ -69,18 +72,25 @@ zopt: venv
 
 code-sweep: venv merged
 	signoff sim signoff/heron.toml code_sweep --corner $(CORNERS) -j 2 --out $(BUILD)/code_sweep
-	$(PYTHON) -m design.code_sweep $(BUILD)/code_sweep/spec/code_sweep > doc/code_sweep.md
+	RECORD_COMMIT='$(RECORD_COMMIT)' $(PYTHON) -m design.code_sweep $(BUILD)/code_sweep/spec/code_sweep > doc/code_sweep.md
 
 crossings: venv cosim merged
-	signoff sim design/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out $(BUILD)/crossings
-	$(PYTHON) -m design.crossings $(BUILD)/crossings > doc/crossings.md
+	signoff sim design/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out $(BUILD)/crossings \
+		|| echo "note: signoff sim reported a missed row or a failed run; the record lists both"
+	RECORD_COMMIT='$(RECORD_COMMIT)' $(PYTHON) -m design.crossings $(BUILD)/crossings > doc/crossings.md
+
+# CI's mismatch samples of the calibration bench, with the rf bench on the same seeds
+mismatch: venv cosim merged
+	signoff sim signoff/heron.toml calibration rf --corner tt,ss_hot,ss_cold,ff_cold --samples 8 -j 2 --out $(BUILD)/mismatch \
+		|| echo "note: signoff sim reported a missed row or a failed run; the record lists both"
+	RECORD_COMMIT='$(RECORD_COMMIT)' $(PYTHON) -m design.mismatch $(BUILD)/mismatch > doc/mismatch.md
 
 flow:
 	$(PYTHON) benches/flow.py
 
 model-records: venv merged
 	signoff sim signoff/heron.toml model --corner tt --samples 0 --out $(BUILD)/model_records
-	$(PYTHON) -m design.model_records $(BUILD)/model_records/spec/model/tt > doc/model_records.md
+	RECORD_COMMIT='$(RECORD_COMMIT)' $(PYTHON) -m design.model_records $(BUILD)/model_records/spec/model/tt > doc/model_records.md
 
 # After signoff run on both configurations; RUN names that run in the datasheet and the README
 datasheet: venv

@@ -345,7 +345,7 @@ def datasheet(entries, core_entries, run):
         "resonant input network follows the noise-optimal source impedance of the input device, an",
         "inductively degenerated cascode and a shunt-peaked resistive cascode give the gain, and a source",
         "follower drives the switch gates of a passive mixer. At enable a successive-approximation loop",
-        "sets a 5-bit bias code in 12 cycles of a 20 MHz clock so that a replica of the gain devices holds",
+        "sets a 5-bit bias code in 15 cycles of a 20 MHz clock so that a replica of the gain devices holds",
         "a fixed gm R, which keeps the gain within about a dB of typical over process, supply and",
         "temperature. The two gain stages and their bias copies are one drawn cell, ``heron_core``. The",
         "coils (Q of 10) lie outside it.",

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from design.runlog import RunError, figures
+from design.runlog import RunError, commit, figures
 from heron import model_fit, tone
 from heron.data import MeasurementError, read_columns
 
@@ -133,8 +133,9 @@ def report(folder):
         "",
         "Every figure here comes from the Verilog-A model of heron_lna (`model/heron_lna.va`), not from",
         "transistors. Its parameters are those that one model bench run fitted at tt on the extracted core",
-        "(`signoff sim signoff/heron.toml model --corner tt`, run by `make model-records`, which then runs",
-        "`python3 -m design.model_records`). Input power is the available power of the 50 ohm source.",
+        "(`signoff sim signoff/heron.toml model --corner tt`, run by `make model-records` at commit",
+        f"{commit()}, which then runs `python3 -m design.model_records`). Input power is the available",
+        "power of the 50 ohm source.",
         "",
         "## Compression at 2.4 GHz",
         "",

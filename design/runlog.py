@@ -1,6 +1,7 @@
 """Figures that a bench printed as name = number, read back from its run folder for the records in doc/."""
 
 import math
+import os
 import re
 from pathlib import Path
 
@@ -33,3 +34,11 @@ def figures(folder):
             if math.isfinite(value):
                 found[match[1]] = value
     return found
+
+
+def commit():
+    """The commit that a record's runs were made from, which make passes in RECORD_COMMIT."""
+    value = os.environ.get("RECORD_COMMIT", "").strip()
+    if not value:
+        raise RunError("RECORD_COMMIT is not set: a record names the commit of its runs (make sets it)")
+    return value

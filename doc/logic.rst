@@ -2,11 +2,18 @@ Calibration logic
 =================
 
 ``heron_cal`` (``rtl/heron_cal.sv``) is the successive-approximation search that sets the 5-bit bias
-code. While en is low the code rests at 16. Once en is high, each bit takes two cycles of the 20 MHz
-clock: the first sets the trial bit, the second strobes the comparator, and the next edge keeps or
-clears the bit on the comparator's held decision. cmp_out high means that the replica's gm R is above
-target, so the bit is cleared. The code is final at cycle 11, done rises at cycle 12, and cal_on powers
-the replica only while the search runs.
+code. While en is low the code rests at 16. Once en is high, a rising edge of the 20 MHz clock sets
+each trial code, the comparator is strobed at a falling edge, and the rising edge after the strobe
+keeps or clears the bit on the comparator's held decision. cmp_out high means that the replica's gm R
+is above target, so the bit is cleared. Bits 4 to 2 move the bias by 8 or more codes, and take three
+cycles, strobed 2.5 cycles (125 ns) after their code; bits 1 and 0 take two, strobed 1.5 cycles
+(75 ns) after. The code is final at cycle 13, done rises at cycle 14, and cal_on powers the replica
+only while the search runs.
+
+The strobe waits for the stage-copy loop that sets vb2, on which the replica sits. After a step of
+several codes that loop rings for about 100 ns: strobed one cycle after the code, the search decided
+on vb2 up to 18 mV short of its final value and landed up to five codes away from the static balance
+of the same draw ("Design notes", section "Cost of the simulation" and the entry on the strobe).
 
 In the whole circuit the logic runs in ngspice through its d_cosim wrapper
 (``rtl/heron_cal_cosim.sv``), and the calibration bench counts the cycles from enable until the code is
@@ -25,9 +32,9 @@ that holds a hidden target code. The model decides 10 ns after the strobe rises,
 trial code is above the target, and drops to a reset level while the strobe is low. The StrongARM's SR
 latch holds its last decision instead, so the model is the stricter of the two: a SAR that read the
 decision after the strobe would fail here. Every search is run with a reset level of 1 and of 0. A
-scoreboard checks code, cmp_clk, cal_on and done half a cycle after every rising edge against the
-expected sequence, and each strobe is checked to come with cal_on high and a code held for a whole
-cycle.
+scoreboard checks code, cal_on and done half a cycle after every rising edge, and cmp_clk a quarter
+and three quarters of a cycle after it, against the expected sequence, and each strobe is checked to
+come with cal_on high and a code held for one and a half cycles.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +42,8 @@ cycle.
    * - Case
      - What is checked
    * - every target code from 0 to 31
-     - the final code equals the target, done rises at the twelfth edge after en, cal_on is high only
-       from the first edge to the eleventh, and the code rests at 16 while en is low
+     - the final code equals the target, done rises at the fifteenth edge after en, cal_on is high only
+       from the first edge to the thirteenth, and the code rests at 16 while en is low
    * - en dropped for one or three cycles at each point of a search
      - the code returns to 16, and the next search, on a new target, runs from its start and ends right
    * - reset asserted at each point of a search, early and late in the cycle, with en held or dropped
@@ -47,7 +54,7 @@ clock, en and cmp_out driven from a fixed seed, releases it, and runs random ena
 about 600 cycles with a second reset in the middle of a search. Each output bit that is x or z at any
 of its 1468 samples counts as one unknown. Note that Icarus takes an unknown condition as false, so a
 state register left out of the reset can stay hidden from the outputs here. The self-checking bench
-catches that case, because the search after a reset with en held never ends (909 failed checks with
+catches that case, because the search after a reset with en held never ends (1365 failed checks with
 the cycle count left out of the reset).
 
 .. list-table::
@@ -72,7 +79,7 @@ the cycle count left out of the reset).
 
 These results come from ``signoff sim signoff/heron.toml logic --corner tt`` on the RTL. The planted
 fault ``tests/faults/sar_keep_clear_swapped.patch`` keeps and clears bit 0 the wrong way round, and the
-same bench on a patched copy reports 746 failed checks.
+same bench run on a patched copy (``python3 benches/logic.py``) reports 836 failed checks.
 
 Flow
 ----
@@ -101,7 +108,8 @@ an error and no figure.
 
 The clock is 50 ns (20 MHz). Every port meets a register of the same clock outside the block, with
 40 % of the period taken outside and minimum delays of zero. Cell and net delays are derated by 5 %,
-early and late.
+early and late. The strobe leaves from a falling-edge register, so its output path has half a cycle
+less the 20 ns taken outside, 5 ns, and it sets the worst setup slack.
 
 .. list-table::
    :header-rows: 1
@@ -116,18 +124,20 @@ early and late.
      -
    * - worst setup slack
      - at least 0
-     - 26.77 ns
-     - 28.83 ns
+     - 2.56 ns
+     - 4.07 ns
    * - worst hold slack
      - at least 0
-     - 0.353 ns
-     - 0.100 ns
+     - 0.345 ns
+     - 0.126 ns
 
 These come from ``signoff sim signoff/heron.toml flow --corner tt`` on the flow's own routed layout
-with extracted parasitics. The bench times its own corners, and tt only labels the run. The fast hold
-slack sits at the 0.1 ns margin to which the flow repairs hold. The same routed block, timed by the
-bench's script with the hot views swapped in, gives 26.92 ns of setup slack at ss, 1.60 V, 100 C and
-0.0997 ns of hold slack at ff, 1.95 V, 100 C.
+with extracted parasitics, with the strobe from the falling edge. The bench times its own corners,
+and tt only labels the run. The worst setup path runs from the falling-edge register strobe_late to
+the port cmp_clk; the fast hold slack sits near the 0.1 ns margin to which the flow repairs hold.
+Before the strobe moved to the falling edge, the same routed block, timed by the bench's script with
+the hot views swapped in, gave 26.92 ns of setup slack at ss, 1.60 V, 100 C and 0.0997 ns of hold
+slack at ff, 1.95 V, 100 C; that run was not repeated.
 
 ``make flow`` runs the same script into ``build/flow`` outside signoff. Either way the flow writes only
 under the run folder and takes about 80 s on two cores.

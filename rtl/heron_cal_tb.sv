@@ -31,7 +31,7 @@ endmodule
 module heron_cal_tb;
 
   localparam real PeriodNs = 50.0;
-  localparam int SearchCycles = 12;
+  localparam int SearchCycles = 15;
   localparam logic [4:0] ResetCode = 5'd16;
 
   logic       clk = 1'b0;
@@ -80,14 +80,24 @@ module heron_cal_tb;
     else if (edges < SearchCycles) edges <= edges + 1;
   end
 
+  // Rising edges since en rose after which each bit is decided (bits 4 to 0), and after which the
+  // strobe is high from the falling edge on
+  function automatic int decisions(int n);
+    return int'(n >= 4) + int'(n >= 7) + int'(n >= 10) + int'(n >= 12) + int'(n >= 14);
+  endfunction
+
   function automatic logic [4:0] expected_code(int n, logic [4:0] goal);
     int step;
     int decided;
     if (n == 0) return ResetCode;
-    if (n >= SearchCycles - 1) return goal;
-    step = (n - 1) / 2;
+    step = decisions(n);
+    if (step == 5) return goal;
     decided = 31 & ~((32 >> step) - 1);
     return 5'((goal & decided) | (16 >> step));
+  endfunction
+
+  function automatic logic strobe_expected(int n);
+    return n == 3 || n == 6 || n == 9 || n == 11 || n == 13;
   endfunction
 
   task automatic check(string name, logic [4:0] actual, logic [4:0] expected);
@@ -103,19 +113,27 @@ module heron_cal_tb;
   always @(negedge clk) begin
     if (checking) begin
       check("code", code, expected_code(edges, target));
-      check("cmp_clk", cmp_clk, 5'(edges >= 2 && edges <= 10 && edges % 2 == 0));
-      check("cal_on", cal_on, 5'(edges >= 1 && edges <= 10));
+      check("cal_on", cal_on, 5'(edges >= 1 && edges <= 13));
       check("done", done, 5'(edges >= SearchCycles));
     end
   end
 
-  // Replica powered and code settled a whole cycle before each strobe
+  // The strobe is low in the first half of every cycle and high in the second half of a strobe cycle
+  always @(posedge clk) begin
+    #(PeriodNs / 4);
+    if (checking) check("cmp_clk early in the cycle", cmp_clk, 5'd0);
+    #(PeriodNs / 2);
+    if (checking) check("cmp_clk late in the cycle", cmp_clk, 5'(strobe_expected(edges)));
+  end
+
+  // Replica powered and code settled one and a half cycles before each strobe
   always @(code) code_changed = $realtime;
 
   always @(posedge cmp_clk) begin
     if (checking) begin
       check("cal_on at the strobe", cal_on, 5'd1);
-      check("code settled before the strobe", 5'($realtime - code_changed >= PeriodNs - 1.0), 5'd1);
+      check("code settled before the strobe", 5'($realtime - code_changed >= 1.5 * PeriodNs - 1.0),
+            5'd1);
     end
   end
 

@@ -57,16 +57,26 @@ def every_run(netlist):
     ("cells_extracted.spice", "the extracted layout", "its schematic"),
     ("cells_schematic.spice", "its schematic", "the extracted layout"),
 ])
-def test_record_states_the_core_of_its_runs(tmp_path, capsys, netlist, core, other):
+def test_record_states_the_core_of_its_runs(tmp_path, capsys, monkeypatch, netlist, core, other):
+    monkeypatch.setenv("RECORD_COMMIT", "abc1234")
     crossings_folder(tmp_path, every_run(netlist))
     assert crossings.main(["crossings", str(tmp_path)]) == 0
     header = " ".join(capsys.readouterr().out.split("## Rows at the crossings")[0].split())
     assert f"heron_core in the startup, bias_loop, rf and calibration runs is {core}" in header
     assert other not in header
+    assert "at commit abc1234" in header
+
+
+def test_record_without_its_commit_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("RECORD_COMMIT", raising=False)
+    crossings_folder(tmp_path, every_run("cells_extracted.spice"))
+    assert crossings.main(["crossings", str(tmp_path)]) == 1
+    assert "RECORD_COMMIT is not set" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("odd", [("startup", "ss_cold_reslow"), ("calibration", "ss_hot_reslow")])
-def test_mixed_runs_fail(tmp_path, capsys, odd):
+def test_mixed_runs_fail(tmp_path, capsys, monkeypatch, odd):
+    monkeypatch.setenv("RECORD_COMMIT", "abc1234")
     netlists = every_run("cells_extracted.spice")
     netlists[odd] = "cells_schematic.spice"
     crossings_folder(tmp_path, netlists)
@@ -75,7 +85,8 @@ def test_mixed_runs_fail(tmp_path, capsys, odd):
 
 
 @pytest.mark.parametrize("netlist", ["cells_no_core.spice", "cells_unnamed_extraction.spice"])
-def test_record_without_a_named_core_fails(tmp_path, capsys, netlist):
+def test_record_without_a_named_core_fails(tmp_path, capsys, monkeypatch, netlist):
+    monkeypatch.setenv("RECORD_COMMIT", "abc1234")
     netlists = every_run("cells_extracted.spice")
     netlists[("rf", "tt_cold_highv")] = netlist
     crossings_folder(tmp_path, netlists)
@@ -83,7 +94,8 @@ def test_record_without_a_named_core_fails(tmp_path, capsys, netlist):
     assert "error: crossings:" in capsys.readouterr().err
 
 
-def test_record_without_core_runs_fails(tmp_path, capsys):
+def test_record_without_core_runs_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("RECORD_COMMIT", "abc1234")
     crossings_folder(tmp_path, {("comparator", "tt_cold_highv"): "cells_no_core.spice"})
     assert crossings.main(["crossings", str(tmp_path)]) == 1
     assert "no run of startup, bias_loop, rf, calibration" in capsys.readouterr().err
