@@ -79,18 +79,21 @@ crossings: venv cosim merged
 		|| echo "note: signoff sim reported a missed row or a failed run; the record lists both"
 	RECORD_COMMIT='$(RECORD_COMMIT)' $(PYTHON) -m design.crossings $(BUILD)/crossings > doc/crossings.md
 
-# CI's mismatch samples of the calibration bench, with the rf bench on the same seeds
+# CI's mismatch samples of the calibration bench, with the rf bench on the same seeds, and 24
+# samples of the comparator bench at tt
 mismatch: venv cosim merged
 	signoff sim signoff/heron.toml calibration rf --corner tt,ss_hot,ss_cold,ff_cold --samples 8 -j 2 --out $(BUILD)/mismatch \
 		|| echo "note: signoff sim reported a missed row or a failed run; the record lists both"
-	RECORD_COMMIT='$(RECORD_COMMIT)' $(PYTHON) -m design.mismatch $(BUILD)/mismatch > doc/mismatch.md
+	signoff sim signoff/heron.toml comparator --corner tt --samples 24 -j 2 --out $(BUILD)/mismatch_comparator
+	RECORD_COMMIT='$(RECORD_COMMIT)' $(PYTHON) -m design.mismatch $(BUILD)/mismatch $(BUILD)/mismatch_comparator > doc/mismatch.md
 
 flow:
 	$(PYTHON) benches/flow.py
 
 model-records: venv merged
-	signoff sim signoff/heron.toml model --corner tt --samples 0 --out $(BUILD)/model_records
-	RECORD_COMMIT='$(RECORD_COMMIT)' $(PYTHON) -m design.model_records $(BUILD)/model_records/spec/model/tt > doc/model_records.md
+	signoff sim signoff/heron.toml model --corner tt,ss_hot,ss_cold,ff_cold,tt_hot_reslow --samples 0 -j 2 \
+		--out $(BUILD)/model_records
+	RECORD_COMMIT='$(RECORD_COMMIT)' $(PYTHON) -m design.model_records $(BUILD)/model_records/spec/model > doc/model_records.md
 
 # After signoff run on both configurations; RUN names that run in the datasheet and the README
 datasheet: venv

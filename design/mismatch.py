@@ -2,8 +2,10 @@
 """Writes doc/mismatch.md from the runs of make mismatch: CI's mismatch samples of the calibration
 bench with the rf bench on the same draws.
 
-python3 -m design.mismatch FOLDER > doc/mismatch.md, where FOLDER is the --out folder of the signoff
-sim run (build/mismatch); RECORD_COMMIT names the commit that the runs were made from.
+python3 -m design.mismatch FOLDER COMPARATOR > doc/mismatch.md, where FOLDER and COMPARATOR are the
+--out folders of the signoff sim runs of the calibration and rf benches (build/mismatch) and of the
+comparator bench (build/mismatch_comparator); RECORD_COMMIT names the commit that the runs were made
+from.
 """
 
 import sys
@@ -22,7 +24,9 @@ LIMIT_DB = 1.0
 NF_LIMIT_DB = 5.0
 
 CALIBRATION = ["code", "gain_error_db", "power_mw", "settle_cycles"]
-RF = ["code", "nf_max_db", "s11_max_db", "m1_density_error_pct", "m3_density_error_pct"]
+RF = ["code", "nf_max_db", "s11_max_db", "m1_density_error_pct", "m3_density_error_pct", "m3_density_ua_um"]
+# The comparator bench's own mismatch samples at tt
+COMPARATOR_SAMPLES = 24
 
 
 def read(folder, bench, run, names):
@@ -62,6 +66,32 @@ def corner_table(corner, rows):
               f"{errors.std(ddof=1):.3f} dB sigma, from {errors.min():+.3f} to {errors.max():+.3f} dB; "
               f"{int(np.sum(np.abs(errors) > LIMIT_DB))} of {len(samples)} lie outside 1 dB. The calibration "
               f"bench's code equals the rf bench's static search in {int(np.sum(shift == 0))} of {len(samples)}."]
+    return lines
+
+
+def spreads(table, folder):
+    """Sigma of each density over the samples of each corner, and the comparator's trip error."""
+    lines = ["## Spreads", "",
+             "Sigma over each corner's samples: M3's density at the rf bench's code (which the replica "
+             "sets), as a share of its mean, and the rf bench's two density errors.", "",
+             "| corner | M3's density at the searched code | M1 against M3 | M3 against replica |",
+             "|---|---|---|---|"]
+    for corner, rows in table.items():
+        density = np.array([rf["m3_density_ua_um"] for _, _, rf in rows[1:]])
+        m1 = np.array([rf["m1_density_error_pct"] for _, _, rf in rows[1:]])
+        m3 = np.array([rf["m3_density_error_pct"] for _, _, rf in rows[1:]])
+        lines.append(f"| {corner} | {100 * density.std(ddof=1) / density.mean():.2f} % | {m1.std(ddof=1):.2f} % "
+                     f"| {m3.std(ddof=1):.2f} % |")
+    trips = [figures(folder / "comparator" / f"tt_sample_{sample}").get("trip_error_lsb")
+             for sample in range(1, COMPARATOR_SAMPLES + 1)]
+    if any(trip is None for trip in trips):
+        raise RunError(f"{folder / 'comparator'}: a sample printed no trip_error_lsb")
+    trips = np.array(trips)
+    lines += ["", f"The comparator bench's trip point against the replica balance (bench comparator, "
+              f"{COMPARATOR_SAMPLES} mismatch samples at tt, seeds 1 to {COMPARATOR_SAMPLES}) spreads "
+              f"{trips.std(ddof=1):.3f} LSB sigma about {trips.mean():+.3f} LSB, from {trips.min():+.3f} to "
+              f"{trips.max():+.3f} LSB. Its hold and delay figures are not read here: with mismatch, the "
+              "bench's fixed 2 mV and 5 mV inputs lie inside the offset of some samples."]
     return lines
 
 
@@ -105,10 +135,10 @@ def contributors(table):
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) != 3:
         print(__doc__, file=sys.stderr)
         return 2
-    folder = Path(argv[1]) / "spec"
+    folder, comparator = Path(argv[1]) / "spec", Path(argv[2]) / "spec"
     try:
         made_at = commit()
         sources = {core_source(folder / bench / corner) for bench in ("calibration", "rf") for corner in CORNERS}
@@ -131,6 +161,11 @@ def main(argv):
            "(at most 5 dB), which CI judges at ss_hot only.", ""]
     for corner in CORNERS:
         out += corner_table(corner, table[corner]) + [""]
+    try:
+        out += spreads(table, comparator) + [""]
+    except RunError as error:
+        print(f"error: mismatch: {error}", file=sys.stderr)
+        return 1
     out += contributors(table)
     print("\n".join(out))
     return 0

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Writes the model's records (doc/model_records.md): compression at 2.4 GHz and the calibration error
-over mismatch samples, both on the Verilog-A model fitted by one model bench run at tt.
+"""Writes the model's records (doc/model_records.md): the model bench's fit at each corner, and
+compression at 2.4 GHz and the calibration error over mismatch samples on the Verilog-A model that the
+run at tt fitted.
 
-python3 -m design.model_records FOLDER > doc/model_records.md, where FOLDER is that run's folder
-(build/model_records/spec/model/tt after make model-records).
+python3 -m design.model_records FOLDER > doc/model_records.md, where FOLDER holds one model bench run
+folder a corner (build/model_records/spec/model after make model-records).
 """
 
 import math
@@ -25,15 +26,20 @@ LEVELS_DBM = np.arange(-40.0, 1.0, 1.0)
 TONE_STOP = 10e-9
 TONE_WINDOW = (5e-9, 10e-9)
 
-# Schematic runs at tt of "Mismatch of the calibration", sections "Contributors" and "Gain after
-# calibration". The replica line there holds the rounding, which is drawn apart here.
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "tt_hot_reslow"]
+
+# Sigmas at tt from "Mismatch of the calibration", section "Spreads" (8 samples on the extracted core).
+# M3's density at the searched code holds the rounding of one code in 8 + 11 units (1.5 % sigma), which
+# is drawn apart here. The slope of the gain on M1's density against M3's is that of 24 schematic
+# samples at tt of an earlier cut of the same stages, not run again.
 SAMPLES = 300
 SEED = 1
 FIXED_UNITS = 8
-STAGE_DENSITY_SIGMA = 0.0286
+ROUNDING_SIGMA = 1 / (FIXED_UNITS + 11) / math.sqrt(12)
+STAGE_DENSITY_SIGMA = 0.0278
 STAGE_DB_PER_LN_DENSITY = 2.45
-REPLICA_DENSITY_SIGMA = math.sqrt(0.0386**2 - 0.015**2)
-COMPARATOR_SIGMA_LSB = 0.28
+REPLICA_DENSITY_SIGMA = math.sqrt(0.0533**2 - ROUNDING_SIGMA**2)
+COMPARATOR_SIGMA_LSB = 0.254
 LIMIT_DB = 1.0
 
 
@@ -113,8 +119,25 @@ def shape(small_signal, largest, input_p1db, iip3):
     return [start + f" The P1dB lies {below:.1f} dB under the intercept, against 9.6 dB for a pure cubic."]
 
 
-def report(folder):
-    folder = Path(folder)
+def corner_table(runs):
+    """The model bench's figures at each corner: the fit against the transistors at 2.4 GHz."""
+    lines = ["| corner | code | transistor gain | model gain | error | fpole | qpole | NF, transistors / model "
+             "| IIP3 |", "|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        run = figures(runs / corner)
+        try:
+            lines.append(f"| {corner} | {run['code']:.0f} | {run['gain_2g4_db']:.2f} dB | {run['model_gain_2g4_db']:.2f} dB "
+                         f"| {run['gain_error_db']:+.2f} dB | {run['fpole_ghz']:.2f} GHz | {run['qpole']:.2f} "
+                         f"| {run['nf_2g4_db']:.2f} / {run['model_nf_2g4_db']:.2f} dB | {run['iip3_dbm']:.1f} dBm |")
+        except KeyError as missing:
+            raise RunError(f"{runs / corner}: the model bench printed no {missing}") from None
+    return lines
+
+
+def report(runs):
+    runs = Path(runs)
+    corners = corner_table(runs)
+    folder = runs / CORNER
     printed = figures(folder)
     parameters = model_fit.read_parameters(folder / "model_parameters.csv", CORNER)
     code = int(parameters["code"])
@@ -131,11 +154,21 @@ def report(folder):
     lines = [
         "# Model records",
         "",
-        "Every figure here comes from the Verilog-A model of heron_lna (`model/heron_lna.va`), not from",
-        "transistors. Its parameters are those that one model bench run fitted at tt on the extracted core",
-        "(`signoff sim signoff/heron.toml model --corner tt`, run by `make model-records` at commit",
-        f"{commit()}, which then runs `python3 -m design.model_records`). Input power is the available",
-        "power of the 50 ohm source.",
+        "Apart from the transistor columns of the first table, every figure here comes from the Verilog-A",
+        "model of heron_lna (`model/heron_lna.va`). Its parameters are those that the model bench fitted on",
+        "the extracted core",
+        "(`signoff sim signoff/heron.toml model --corner tt,ss_hot,ss_cold,ff_cold,tt_hot_reslow`, run by",
+        f"`make model-records` at commit {commit()}, which then runs `python3 -m design.model_records`);",
+        "the sections after the first use the fit at tt. Input power is the available power of the 50 ohm",
+        "source.",
+        "",
+        "## Model at the corners",
+        "",
+        "The transistor gain and noise figure are those of the same run at 2.4 GHz, with the extracted",
+        "core; the model's figures are those of the model that the run fitted, and the IIP3 is the model's",
+        "two-tone figure.",
+        "",
+        *corners,
         "",
         "## Compression at 2.4 GHz",
         "",
@@ -158,13 +191,15 @@ def report(folder):
         "Each sample draws the replica's density error, the comparator's trip error and a uniform",
         "rounding offset, moves the replica's balance by them, rounds it to a code, and reads the model's",
         "gain at 1.6 GHz at that code. The stage side adds M1's density error against M3's through",
-        "stage 1's share of the gain. The sigmas are those of the schematic mismatch runs at tt in",
-        "\"Mismatch of the calibration\" (sections \"Contributors\" and \"Gain after calibration\"), and",
-        "the error is taken about the model's gain at the nominal code.",
+        "stage 1's share of the gain. The sigmas are those of the 8 mismatch samples at tt on the",
+        "extracted core in \"Mismatch of the calibration\" (section \"Spreads\"); the slope of the gain on",
+        "M1's density against M3's is that of 24 schematic samples of an earlier cut of the same stages,",
+        "not run again. The error is taken about the model's gain at the nominal code.",
         "",
         "| input | value |",
         "|---|---|",
-        f"| replica density, rounding taken out | {100 * REPLICA_DENSITY_SIGMA:.2f} % sigma |",
+        f"| M3's density at the searched code, rounding of {100 * ROUNDING_SIGMA:.2f} % taken out "
+        f"| {100 * REPLICA_DENSITY_SIGMA:.2f} % sigma |",
         f"| comparator trip | {COMPARATOR_SIGMA_LSB:.2f} LSB sigma |",
         f"| M1's density against M3's | {100 * STAGE_DENSITY_SIGMA:.2f} % sigma, {STAGE_DB_PER_LN_DENSITY} dB a unit of ln density |",
         f"| model gain at 1.6 GHz, codes {code - 1}, {code}, {code + 1} | {code_gains[code - 1]:.2f}, "

@@ -51,8 +51,8 @@ First round
        gain by 0.9 dB.
      - serious
      - Replica halves of at least 20 um2 each, now 56 fingers of 5 um by 0.15 um (42 um2). The
-       replica is not drawn yet. In the schematic each half's fingers stand in groups of seven,
-       in ABBA order with the other half's.
+       replica is not drawn yet, so no common centroid exists; in the schematic each half is one
+       group of 56 single fingers.
      - Row cal_gain_error_mismatch, 8 samples at 4 corners.
    * - R5
      - Kickback of the comparator through 140 fF steps the replica node by 0.23 V, about 7 LSB.
@@ -298,11 +298,15 @@ worked from the kit's model files and small decks.
        ff_cold and 6 % at ss_cold. The cause of the split is not known, and other schematic blocks
        written with several fingers an instance (DAC, mirrors, comparator) could share it.
      - moderate
-     - Not mended yet. The single-finger replica does no harm and matches how the core is
-       extracted; the comparison is to be repeated with the benches' own settings, printing the
-       compatibility mode, before the rewrite counts as the fix.
-     - Open. The calibration rows on the extracted core (cal_gain_error at five corners) hold the
-       result, whatever its cause.
+     - Settled. The split is the kit's corner shift of the threshold, which enters through factors of
+       an instance's whole width, so nf = 7 differs from seven fingers wherever the shift is not zero
+       (+5.86 % at ss_cold, -4.17 % at ff_cold at 0.7 V of gate, 0 at tt). The equality of the
+       review's deck was not reproduced: a deck run without the setting differs by -24 to +75 %, and
+       one run through ``signoff sim`` shows the split above. Merged netlists therefore use groups of one
+       finger with m and mult, which match the fingers written out to 1e-9 % and spread alike over
+       mismatch (Design notes, section "Cost of the simulation").
+     - Bench ``finger_merge`` at the five corners and ``design/finger_merge.toml`` (96 samples at tt
+       and ss_cold), both through ``signoff sim``.
    * - N2
      - The longer sink diode raises its Vgs by 0.09 to 0.12 V, so the pfet branch that feeds it
        keeps about 0.60 V at 1.62 V instead of 0.70 V. Below 0.45 V of rf_out the sink also softens
@@ -329,3 +333,108 @@ source is 0.7 % of the copy loop at DC, and the probe at the driver's drain sees
 is unchanged; Ls2 costs 0.26 to 0.37 dB at 1.6 GHz across the corners, leaving about 0.06 dB that
 the calibration does not correct; the s2 DC level stays at 1 mV or less; S11, K and the sink's noise
 behave as described.
+
+Review of the drawn core
+------------------------
+
+The landed design was read at a design review (netlists, layout script, records, tests and style),
+and held-out runs checked its figures. The plan was revised after it; the findings below carry the
+state of each in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The stage copies are not in their stage's diffusion surroundings, and the extraction carries
+       no sa, sb or sd, so the layout's stress reaches no bench (M1 +46 % at tt with the drawn
+       values).
+     - serious
+     - Open: islands of one finger count with the same ends, stress in the netlists.
+     - ``signoff/pending`` (review_D1).
+   * - D2
+     - The drawn paths' resistance is in no bench (13.2 ohm from g1 to M1's gates, 12.2 ohm in s2);
+       on the kit's RC extraction NF at ss_hot reads 8.08 dB.
+     - serious
+     - Open: redrawn paths, their estimates in the benches, an RC record.
+     - ``signoff/pending`` (review_D2).
+   * - D3
+     - At ff, 1.62 V, 85 C with resistors low the calibrated gain misses 1 dB.
+     - serious
+     - Open.
+     - "Crossings"; ``signoff/pending``.
+   * - D4
+     - The rf bench decides each bit with an ideal comparison at an operating point, so the
+       StrongARM never reaches the RF rows.
+     - serious
+     - Open. Since the strobe waits for vb2 (below, D9), the calibration bench lands every nominal
+       corner on the rf bench's code; mismatch samples differ by a code in some seeds.
+     - "Mismatch of the calibration"; ``signoff/pending`` (review_D4).
+   * - D5
+     - CI cost 536 CPU-minutes and 79 minutes on 8 cores; a calibration run evaluated about 1,300
+       BSIM4 instances.
+     - serious
+     - Mended. The benches simulate Magic's extraction with its parallel fingers merged into groups
+       of one kit finger (705 fingers into 30 instances); the replica and the DAC are such groups
+       (458 and 102 instances into about 16 and 38); the calibration deck runs on one thread. A
+       calibration run takes 13.5 to 19.1 s and an rf run 4.8 to 7.4 s on one thread at the five
+       corners. The profile kept the settling, the bursts and the saved vectors (Design notes,
+       "Cost of the simulation").
+     - ``make merged``; ``tests/test_merge_fingers.py``; LVS and extraction of the merged netlist in
+       ``signoff/heron_core.toml``; ``.ci/run`` timed on a clean clone (README, "CI cost").
+   * - D6
+     - ``signoff/pending`` omitted open items; a dead search read settle 0; the model bench's fit,
+       spot, code reading and two-tone pick had no tests; the crossings record called itself
+       schematic; records named no run.
+     - moderate
+     - Mended. ``signoff/pending`` holds the open review items and every miss of "Crossings" and
+       "Mismatch of the calibration"; a search whose code never moves after enable is an error;
+       ``zopt`` fails without PDK_ROOT; the crossings record states the core from its runs'
+       netlists; every record in ``doc/`` names the commit of its runs.
+     - ``tests/test_calibration_post.py``, ``tests/test_model_bench.py``,
+       ``tests/test_bias_loop_bench.py``,
+       ``tests/test_flow.py``, ``tests/test_crossings.py``, ``tests/test_mismatch.py``; the records of
+       ``make code-sweep``, ``make crossings``, ``make mismatch`` and ``make model-records``.
+   * - D7
+     - Comments and documents that the counts contradict (M1 "6.3 mA" against 5.3 mA at code 11,
+       the probe's load, the stage-1 bench's bias, the replica called common centroid).
+     - moderate
+     - Open, save the replica's description (case R4 above). Zopt at the real current and the
+       stage-1 bench biased as the core are not done.
+     - ``signoff/pending`` (review_D7).
+   * - D8
+     - Style: bare-label comments too few, design history in netlists; design notes as a log; a
+       README that repeated the datasheet.
+     - minor
+     - Mended in the files that this round touched: the replica, DAC and merge scripts and the rf
+       bench carry labels; the design notes open with the current design and its device table, with
+       the history under its own heading; the README keeps the IP, diagram, results and use, and
+       the logic and flow have their own document.
+     - Reading of the files named.
+   * - D9
+     - The calibration's mismatch spread is a split at the 7-to-8 carry, and CI's eight samples
+       pass by their draw.
+     - serious
+     - In part. The step at the carry was the strobe: it came 50 ns after each trial code while the
+       stage-copy loop that sets vb2 still rang, and on the merged netlists' draws it sent sample 2
+       at ss_hot to code 7 (-2.40 dB). The strobe now waits 125 ns for bits 4 to 2 and 75 ns for
+       bits 1 and 0. Settled, the search shows the replica's residual at the cold corners (ss_cold
+       +0.94 dB at code 8) and samples up to +1.49 dB: row cal_gain_error_mismatch is missed on
+       CI's draws.
+     - ``rtl/heron_cal_tb.sv`` (strobe timing); "Mismatch of the calibration"; ``signoff/pending``.
+   * - D10
+     - NF at ss_hot follows the calibrated code, and samples at code 9 reach 5 dB.
+     - serious
+     - Open. On CI's draws sample 2 at ss_hot (code 9) reads 5.03 dB: row noise_figure_mismatch is
+       missed.
+     - "Mismatch of the calibration"; ``signoff/pending``.
+
+The revised plan's own review (E1 to E5) is carried by D1, D2 and D5: E1 (path budgets) and E5
+(one island count, stress in the netlists) are open with D2 and D1; E2's merge of the core is done
+with D5, and its single strobed copy and decision transient in the rf bench are open with D4; E3
+(band modes) belongs to the next release; E4 was withdrawn.

@@ -83,12 +83,12 @@ Every row is met in that run. What is still open, the findings of "Crossings", i
 | Design notes | topology, devices at code 11, noise budget and layout, then the failures met while building it, each with its cause and fix |
 | Design review | the review findings, their fixes and the runs that cover them |
 | Calibration logic | `heron_cal`, its testbenches and its flow |
-| Verilog-A model of heron_lna | the model's equations, fit, conventions and results at each corner |
-| Model records | compression and the calibration error over 300 mismatch samples, on the model |
+| Verilog-A model of heron_lna | the model's equations, fit and conventions |
+| Model records | the fit at each corner, compression and the calibration error over 300 mismatch samples, on the model |
 | Noise match of the first stage | the Zopt extraction and the remaining noise penalty |
 | Gain against code | 1.6 GHz gain against code at every corner, extracted core (`make code-sweep`) |
 | Crossings | each block's shortest bench at the crossings of the specification's ranges (`make crossings`) |
-| Mismatch of the calibration | the mismatch record of the third cut of the copies, schematic runs of an earlier netlist kept as the record of that cut |
+| Mismatch of the calibration | CI's mismatch samples of the calibration bench with the rf bench on the same seeds: each sample's code, gain error, NF and density errors, and the contributors (`make mismatch`) |
 
 ## Tools
 
@@ -123,9 +123,10 @@ bash .ci/run        # what CI runs: builds, tests, signs off every configuration
 ```
 
 `make test` runs the Python tests alone, `make logic` the logic's testbenches and `make flow` the
-logic's flow. `make rf` runs the rf bench at tt after `make layout`, since the rf bench probes the
-extracted core's inner nets. `make zopt` renews the noise-parameter table and Smith chart, and `make
-code-sweep`, `make crossings` and `make model-records` renew their records in `doc/`. After `signoff run`
+logic's flow. `make rf` runs the rf bench at tt on the merged extraction of the core (`make merged`),
+since the rf bench probes the core's inner nets. `make zopt` renews the noise-parameter table and
+Smith chart, and `make code-sweep`, `make crossings`, `make mismatch` and `make model-records` renew
+their records in `doc/`, each naming the commit that its runs were made from. After `signoff run`
 on both configurations, `make datasheet RUN='...'` writes the datasheet and the results above. The
 block benches (stage1, stage2_chain, replica_balance and comparator) run one at a time on the
 schematic, for example `signoff sim signoff/heron.toml replica_balance --corner ss_cold`.
@@ -133,7 +134,10 @@ schematic, for example `signoff sim signoff/heron.toml replica_balance --corner 
 `make layout` draws the core into `build/gds/heron_core.gds` with the virtual environment's Python and
 its KLayout module. `signoff/heron_core.toml` checks it (DRC in Magic and KLayout, LVS, extraction) and
 holds its gain row on bench `core`, and `signoff extract signoff/heron_core.toml heron_core` gives the
-LVS match in seconds.
+LVS match in seconds. `make merged` extracts it and writes `build/merged/heron_core.spice`, Magic's
+netlist with the fingers that share nets and size merged into groups of one kit finger
+(`design/merge_fingers.py`), which every bench that holds the core simulates and signoff checks
+against the schematic.
 
 ## CI cost
 
@@ -154,7 +158,7 @@ about 160 s (one thread each, `signoff sim`).
 | `benches/` | ngspice decks: rf, calibration, comparator, start-up, block benches; the bias_loop, logic and flow command benches |
 | `heron/` | measurements: noise figure, gain, K and Delta, worst-case picks, tone amplitude, noise shares, loop gain |
 | `model/` | the Verilog-A model of `heron_lna` |
-| `design/` | noise-parameter extraction, input-network sizing, the crossings configuration and the record tables |
+| `design/` | noise-parameter extraction, input-network sizing, the merge of the extracted fingers, the crossings and finger-merge configurations and the record tables |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their decks in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the documents above, the Zopt table and chart, the layout snapshot and the datasheet's plots |

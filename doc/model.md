@@ -71,22 +71,11 @@ counts. The bench fails if the two levels do not show the slopes 1 and 3 within 
 
 ## Results
 
-Model bench at each corner, model fitted on the extracted core (`signoff sim signoff/heron.toml
-model --corner CORNER --samples 0`). The transistor gain and noise figure are those of the same
-run at 2.4 GHz, and the IIP3 is the model's two-tone figure.
-
-| corner | code | transistor gain | model gain | error | fpole | qpole | NF, transistors / model | IIP3 |
-|---|---|---|---|---|---|---|---|---|
-| tt | 11 | 16.14 dB | 16.26 dB | +0.13 dB | 2.78 GHz | 0.98 | 3.41 / 3.34 dB | -8.7 dBm |
-| ss_hot | 11 | 15.19 dB | 15.33 dB | +0.15 dB | 2.54 GHz | 0.89 | 4.53 / 4.43 dB | -6.0 dBm |
-| ss_cold | 7 | 15.59 dB | 15.46 dB | -0.13 dB | 2.60 GHz | 0.92 | 3.13 / 3.20 dB | -8.5 dBm |
-| ff_cold | 8 | 17.54 dB | 17.48 dB | -0.06 dB | 2.97 GHz | 1.11 | 2.26 / 2.29 dB | -10.6 dBm |
-| tt_hot_reslow | 17 | 16.48 dB | 16.67 dB | +0.19 dB | 2.86 GHz | 1.13 | 3.72 / 3.61 dB | -9.5 dBm |
-
-The gain agrees within 0.5 dB at every corner, and the intercept meets -14 dBm at every corner with
-the source coil Ls2 under M3. Without it stage 2 expanded and the intercept was -16.4 dBm at ff_cold
-(Design notes, section "Model and linearity"). Most of a run's CPU time goes into the transistors'
-tones.
-
-`make model-records` sweeps the model to compression and runs the calibration error over 300
-mismatch samples on it, and writes them to "Model records".
+`make model-records` runs the model bench at the five corners of the calibration rows on the
+extracted core and writes "Model records": the fit against the transistors at each corner (section
+"Model at the corners"), the model's compression at 2.4 GHz, and the calibration error over 300
+mismatch samples on the model fitted at tt. That record names the commit of its runs. The IIP3 row
+of the specification is judged by CI's own model bench runs, which the datasheet reports. With the
+source coil Ls2 under M3 the intercept meets -14 dBm at every corner of that section; without it
+stage 2 expanded (Design notes,
+section "Model and linearity"). Most of a run's CPU time goes into the transistors' tones.
