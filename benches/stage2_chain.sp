@@ -1,6 +1,6 @@
 Heron stage 2, follower and bias mirrors from stage 1's load
 
-.param ibias=62.5u lpk=3n
+.param ibias=62.5u lpk=3.6n
 vdd vdd 0 {vdd}
 
 * bench bias: DAC outputs as ideal sinks, replica tail as a 0.7 V load

@@ -6,7 +6,7 @@ xnetwork rf_in g1 vss input_network
 xcore g1 s1 s2 d2 pk pk1 ib ihalf vbsf isf vb2 vdd vss heron_core
 xlr1 vdd pk1 coil l=5n
 xls s1 vss coil l=1.0n
-xlpk pk d2 coil l=3n
+xlpk pk d2 coil l=3.6n
 xls2 s2 vss coil l=1n
 xfollower d2 rf_out vbsf isf vdd vss source_follower
 
