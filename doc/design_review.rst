@@ -366,7 +366,8 @@ state of each in this tree.
    * - D3
      - At ff, 1.62 V, 85 C with resistors low the calibrated gain misses 1 dB.
      - serious
-     - Open.
+     - Open. With Lpk at 3.6 nH it misses with resistors high as well: -1.146 dB (low) and
+       -1.046 dB (high) in "Crossings" at commit 24306ab.
      - "Crossings"; ``signoff/pending``.
    * - D4
      - The rf bench decides each bit with an ideal comparison at an operating point, so the
@@ -426,15 +427,18 @@ state of each in this tree.
        stage-copy loop that sets vb2 still rang, and on the merged netlists' draws it sent sample 2
        at ss_hot to code 7 (-2.40 dB). The strobe now waits 125 ns for bits 4 to 2 and 75 ns for
        bits 1 and 0. Settled, the search shows the replica's residual at the cold corners (ss_cold
-       +0.94 dB at code 8) and samples up to +1.49 dB: row cal_gain_error_mismatch is missed on
-       CI's draws.
+       +0.89 dB at code 8 with Lpk at 3.6 nH) and samples up to +1.45 dB (5 of 32 over 1 dB, commit
+       24306ab): row cal_gain_error_mismatch is missed on CI's draws.
      - ``rtl/heron_cal_tb.sv`` (strobe timing); "Mismatch of the calibration"; ``signoff/pending``.
    * - D10
      - NF at ss_hot follows the calibrated code, and samples at code 9 reach 5 dB.
      - serious
-     - Open. On CI's draws sample 2 at ss_hot (code 9) reads 5.03 dB: row noise_figure_mismatch is
-       missed.
-     - "Mismatch of the calibration"; ``signoff/pending``.
+     - Mended. With Lpk at 3.6 nH instead of 3 nH, stage 2's load rises toward the top of the band, and
+       sample 2 at ss_hot (code 9) reads 4.923 dB against 5.034 dB at commit 4377367; over CI's 32
+       samples NF is at most 4.923 dB (commit 24306ab). Design notes, history, "Noise figure over
+       5 dB on a sample at code 9, merged netlists". NF still follows the code, with 77 mdB of
+       margin at the lowest code that CI's draws reach.
+     - "Mismatch of the calibration"; row noise_figure_mismatch in CI.
 
 The revised plan's own review (E1 to E5) is carried by D1, D2 and D5: E1 (path budgets) and E5
 (one island count, stress in the netlists) are open with D2 and D1; E2's merge of the core is done
