@@ -128,7 +128,7 @@ Second round
      - Fixed cell of 12 units, I_B = Iref (12 + code)/32, typical near code 11, so code 31 gives
        1.87 times the typical current. The cell later went to 8 units (P5).
      - Corner tt_hot_reslow (tt, 1.8 V, 85 C, resistors and capacitors low) in the project's
-       configuration, so every row without its own corner list runs there. The CI run of ca5b20a
+       configuration, so every row without its own corner list runs there. The CI run of 043179e
        calibrates to code 18 there.
    * - S2
      - Stage 2 is mostly inductive at 1.6 GHz, so holding gm R does not hold its gain over the
@@ -383,9 +383,9 @@ state of each in this tree.
      - Mended. The benches simulate Magic's extraction with its parallel fingers merged into groups
        of one kit finger (705 fingers into 30 instances); the replica and the DAC are such groups
        (458 and 102 instances into about 16 and 38); the calibration deck runs on one thread. The
-       runs of the CI run of commit ca5b20a, run again on one idle thread, take 8.4 to 11.4 s
-       (calibration) and 2.4 to 4.4 s (rf) at the five corners, and that CI run took 17.0
-       CPU-minutes. The profile kept the settling, the bursts and the saved vectors (Design notes,
+       runs of the CI run of commit 043179e, run again on one idle thread of the same machine, take
+       21.4 to 24.4 s (calibration) and 6.8 to 9.4 s (rf) at the five corners, and that CI run took
+       48.3 CPU-minutes (README, "CI cost", with the earlier machine's figures). The profile kept the settling, the bursts and the saved vectors (Design notes,
        "Cost of the simulation").
      - ``make merged``; ``tests/test_merge_fingers.py``; LVS and extraction of the merged netlist in
        ``signoff/heron_core.toml``; ``.ci/run`` timed on a clean clone (README, "CI cost").
