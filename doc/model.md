@@ -33,7 +33,7 @@ delay and discrete-time functions but evaluates them wrongly.
 | rin | the real part of the transistors' input impedance at 2.4 GHz at that code |
 | gain, fpole, qpole | .ac at codes 0, 8, 16, 24 and 31: a pole pair fitted to 2 Vout/Vemf from 1.6 to 3.6 GHz at each code, then cubics in u through the five codes |
 | c3 | single tones at 2.4 GHz of -40, -35, -30 and -26 dBm: the fundamental's gain is a1 (1 - 3/4 c3 A^2 - 5/8 c5 A^4), fitted as a quadratic in A^2 |
-| vsat | the tone at -16 dBm, where the transistors compress by 1.4 to 2.9 dB at the five corners |
+| vsat | the tone at -16 dBm, where the transistors compress by 1.8 to 2.7 dB at the five corners (model bench of the CI run of commit 043179e, on the extracted core) |
 | noise | the output noise of .noise at 2.4 GHz over the pole pair's gain there |
 | rout | 1 ohm, not fitted |
 
