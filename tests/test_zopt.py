@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 
@@ -29,4 +30,14 @@ def test_the_command_fails_and_writes_nothing(tmp_path):
                           timeout=60)
     assert done.returncode == 1
     assert "PDK_ROOT is not set" in done.stderr
+    assert not (tmp_path / "doc").exists()
+
+
+def test_the_table_needs_the_commit_of_its_run(tmp_path):
+    environment = {"PATH": "/usr/bin:/bin", "PDK_ROOT": os.environ["PDK_ROOT"]}
+    done = subprocess.run([sys.executable, str(ROOT / "design" / "zopt.py"), "--out", str(tmp_path / "doc"),
+                           "--keep", str(tmp_path / "run")], env=environment, capture_output=True, text=True,
+                          timeout=60)
+    assert done.returncode == 1
+    assert "RECORD_COMMIT is not set" in done.stderr
     assert not (tmp_path / "doc").exists()
