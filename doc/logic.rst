@@ -131,7 +131,8 @@ less the 20 ns taken outside, 5 ns, and it sets the worst setup slack.
      - 0.345 ns
      - 0.126 ns
 
-These come from ``signoff sim signoff/heron.toml flow --corner tt`` on the flow's own routed layout
+These come from the flow bench in the CI run of commit 043179e (the bench that ``signoff sim
+signoff/heron.toml flow --corner tt`` runs alone) on the flow's own routed layout
 with extracted parasitics, with the strobe from the falling edge. The bench times its own corners,
 and tt only labels the run. The worst setup path runs from the falling-edge register strobe_late to
 the port cmp_clk; the fast hold slack sits near the 0.1 ns margin to which the flow repairs hold.
