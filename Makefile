@@ -68,7 +68,7 @@ $(BUILD)/merged/heron_core.spice: $(BUILD)/gds/heron_core.gds design/merge_finge
 	$(PYTHON) -m design.merge_fingers $(BUILD)/magic/heron_core.spice $@
 
 zopt: venv
-	RECORD_COMMIT='$(RECORD_COMMIT)' $(PYTHON) design/zopt.py
+	RECORD_COMMIT='$(RECORD_COMMIT)' $(PYTHON) -m design.zopt
 
 code-sweep: venv merged
 	signoff sim signoff/heron.toml code_sweep --corner $(CORNERS) -j 2 --out $(BUILD)/code_sweep

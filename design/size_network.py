@@ -126,7 +126,7 @@ def main():
     parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args()
     if not os.path.isfile(args.table):
-        print(f"size_network: no table at {args.table}; run design/zopt.py first", file=sys.stderr)
+        print(f"size_network: no table at {args.table}; run make zopt first", file=sys.stderr)
         return 1
     data = load(args.table)
     rng = np.random.default_rng(args.seed)

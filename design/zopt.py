@@ -19,6 +19,8 @@ import zlib
 
 import numpy as np
 
+from design.runlog import RunError, commit
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -396,9 +398,7 @@ def main():
 
     try:
         deck = build_deck(freqs, args.ls, args.corner, args.temp, args.cells, args.m1_width)
-        record_commit = os.environ.get("RECORD_COMMIT", "").strip()
-        if not record_commit:
-            raise DesignError("RECORD_COMMIT is not set: the table names the commit of its run (make zopt sets it)")
+        record_commit = commit()
         log = run_ngspice(deck, workdir)
         pulls, nf50, ac, op = parse_log(log, workdir, freqs)
         results = []
@@ -414,7 +414,7 @@ def main():
             results.append(dict(f=f, fmin=fmin, rn=rn, gn=gn, zopt=zopt, zs=zs, zin=zin, ztot=ztot,
                                 penalty=db10(factor_s / fmin), nf=db10(nf_total),
                                 s11=20 * np.log10(abs(gamma(ztot))), gain=20 * np.log10(ac[index, 7])))
-    except DesignError as error:
+    except (DesignError, RunError) as error:
         print(f"zopt: {error}", file=sys.stderr)
         return 1
 

@@ -23,21 +23,22 @@ def test_kit_root_without_the_models_fails(monkeypatch, tmp_path):
         zopt.model_library()
 
 
+def run_zopt(tmp_path, environment):
+    """zopt as make runs it, into a scratch folder; the table would go to tmp_path/doc."""
+    return subprocess.run([sys.executable, "-m", "design.zopt", "--out", str(tmp_path / "doc"),
+                           "--keep", str(tmp_path / "run")], cwd=ROOT, env=environment, capture_output=True,
+                          text=True, timeout=60)
+
+
 def test_the_command_fails_and_writes_nothing(tmp_path):
-    environment = {"PATH": "/usr/bin:/bin"}
-    done = subprocess.run([sys.executable, str(ROOT / "design" / "zopt.py"), "--out", str(tmp_path / "doc"),
-                           "--keep", str(tmp_path / "run")], env=environment, capture_output=True, text=True,
-                          timeout=60)
+    done = run_zopt(tmp_path, {"PATH": "/usr/bin:/bin"})
     assert done.returncode == 1
     assert "PDK_ROOT is not set" in done.stderr
     assert not (tmp_path / "doc").exists()
 
 
 def test_the_table_needs_the_commit_of_its_run(tmp_path):
-    environment = {"PATH": "/usr/bin:/bin", "PDK_ROOT": os.environ["PDK_ROOT"]}
-    done = subprocess.run([sys.executable, str(ROOT / "design" / "zopt.py"), "--out", str(tmp_path / "doc"),
-                           "--keep", str(tmp_path / "run")], env=environment, capture_output=True, text=True,
-                          timeout=60)
+    done = run_zopt(tmp_path, {"PATH": "/usr/bin:/bin", "PDK_ROOT": os.environ["PDK_ROOT"]})
     assert done.returncode == 1
     assert "RECORD_COMMIT is not set" in done.stderr
     assert not (tmp_path / "doc").exists()

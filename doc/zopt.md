@@ -1,6 +1,6 @@
 # Noise match of the first stage
 
-`make zopt` (`python3 design/zopt.py`, one ngspice run of about 10 s) source-pulls `lna_stage1` with
+`make zopt` (`python3 -m design.zopt`, one ngspice run of about 10 s) source-pulls `lna_stage1` with
 its 1.0 nH degeneration coil, cascode, the 5 nH coil beside R1 and a stage-2 load at nine source
 impedances a frequency. It fits Fmin, Rn, Gn and Zopt at each frequency with the noisy two-port
 relations ("A Broadband Low-Noise-Amplifier", section 2.2), compares Zopt with the source impedance
