@@ -143,11 +143,13 @@ against the schematic.
 
 ## CI cost
 
-`bash .ci/run` on a clean clone of commit 043179e with an empty HOME (2026-12-24, 8 cores of an AMD
-EPYC at 2.0 GHz) took 11 min 2 s and 48.3 CPU-minutes (user 46 min 44 s, sys 1 min 37 s, from
-`time`), of which `signoff run signoff/heron.toml` spent 370 s on the spec check and 136 s on the
-planted faults. On 2 cores that would be about 25 minutes (an estimate from the CPU time; no 2-core
-run was made). On an earlier machine, the run of commit ca5b20a (Lpk at 3 nH) took 17.0
+`bash .ci/run` on a clean clone of commit 9734352 with an empty HOME (2026-12-25, 8 cores of an AMD
+EPYC at 2.0 GHz) took 11 min 42 s and 48.2 CPU-minutes (user 46 min 30 s, sys 1 min 41 s, from
+`time`), of which `signoff run signoff/heron.toml` spent 358 s on the spec check and 180 s on the
+planted faults; it ended SIGNOFF OPEN for heron with cal_gain_error_mismatch pending and SIGNOFF
+PASS for heron_core. The run of commit 043179e, from which the results above come, took 11 min 2 s
+and 48.3 CPU-minutes on the same machine. On 2 cores that would be about 25 minutes (an estimate
+from the CPU time; no 2-core run was made). On an earlier machine, the run of commit ca5b20a (Lpk at 3 nH) took 17.0
 CPU-minutes and 4 min 38 s, and its runs on one thread 8.4 to 11.4 s (calibration) and 2.4 to 4.4 s
 (rf); the two machines were not compared on one tree. Before the benches simulated the merged
 extraction, the run of commit 9c62724 took 79 minutes on 8 cores and 536 CPU-minutes.
