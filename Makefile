@@ -12,7 +12,7 @@ CORNERS := tt,ss_hot,ss_cold,ff_cold,tt_hot_reslow
 CROSSINGS := ss_cold_reslow,ff_hot_lowv_reshigh,ff_hot_lowv_reslow,tt_cold_highv,ss_hot_reslow
 BLOCK_BENCHES := stage1 stage2_chain replica_balance comparator startup bias_loop rf calibration
 
-.PHONY: all venv cosim model test calibration rf logic flow signoff zopt layout merged code-sweep crossings mismatch model-records datasheet clean
+.PHONY: all venv cosim model test calibration rf logic flow signoff zopt layout merged code-sweep crossings mismatch model-records rc-record datasheet clean
 
 # The commit that a record in doc/ was made from, marked when the tree outside doc/ differs from it
 RECORD_COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes')
@@ -65,7 +65,7 @@ merged: $(BUILD)/merged/heron_core.spice
 $(BUILD)/merged/heron_core.spice: $(BUILD)/gds/heron_core.gds design/merge_fingers.py cells/heron_core.spice \
 		cells/lna_stage1.spice cells/lna_stage2.spice cells/bias_mirror.spice
 	signoff extract signoff/heron_core.toml heron_core -D merged= --to $(BUILD)/magic --out $(BUILD)/magic/log
-	$(PYTHON) -m design.merge_fingers $(BUILD)/magic/heron_core.spice $@
+	$(PYTHON) -m design.merge_fingers $(BUILD)/magic/heron_core.spice $(BUILD)/gds/heron_core.stress.json $@
 
 zopt: venv
 	RECORD_COMMIT='$(RECORD_COMMIT)' $(PYTHON) -m design.zopt
@@ -94,6 +94,16 @@ model-records: venv merged
 	signoff sim signoff/heron.toml model --corner tt,ss_hot,ss_cold,ff_cold,tt_hot_reslow --samples 0 -j 2 \
 		--out $(BUILD)/model_records
 	RECORD_COMMIT='$(RECORD_COMMIT)' $(PYTHON) -m design.model_records $(BUILD)/model_records/spec/model > doc/model_records.md
+
+# The rf bench at tt and ss_hot on the C-only merged netlist that CI simulates and on Magic's own RC
+# extraction of the core (parasitics=rc, merged= empty), outside CI; the record compares the two
+rc-record: venv merged
+	signoff sim signoff/heron.toml rf --corner tt,ss_hot --samples 0 -j 2 --out $(BUILD)/rc_record/c \
+		|| echo "note: signoff sim reported a missed row or a failed run; the record refuses a failed run"
+	signoff sim signoff/heron.toml rf --corner tt,ss_hot --samples 0 -j 2 -D parasitics=rc -D merged= -D core_paths=design/rc_paths.spice \
+		--out $(BUILD)/rc_record/rc \
+		|| echo "note: signoff sim reported a missed row or a failed run; the record refuses a failed run"
+	RECORD_COMMIT='$(RECORD_COMMIT)' $(PYTHON) -m design.rc_record $(BUILD)/rc_record/c $(BUILD)/rc_record/rc > doc/rc_record.md
 
 # After signoff run on both configurations; RUN names that run in the datasheet and the README
 datasheet: venv

@@ -36,11 +36,11 @@ cblock2 sp_out port2 10u
 vport2 port2 0 dc 0 ac 0 portnum 2 z0 50
 
 * Replica fingers at vb2
-* Seven of the replica's fingers with gates on vb2 and drains held at the halves' mean Vds read
+* Seven of the replica's fingers, with its islands' stress, gates on vb2 and drains at the halves' mean Vds, read
 * the replica's density at M3's gate voltage. Their current flows into the ideal source, so they
 * load the amplifier only by their gate, about 45 fF on a node that carries about 1 pF.
 bprobe probe_d 0 v = 0.5*(v(xdut.xreplica.h1) + v(xdut.xreplica.h2))
-xprobe probe_d xdut.vb2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457 m=7 mult=7
+xprobe probe_d xdut.vb2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457 sa=1.7446 sb=1.7446 m=7 mult=7
 
 .include cells/heron_lna.spice
 .options sparse

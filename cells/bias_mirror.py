@@ -5,8 +5,8 @@ from pathlib import Path
 from junctions import junctions
 
 PFET_UNIT = 4        # um a finger, l 0.5, the unit of every I_B mirror
-COPY_UNITS = 60      # pfet units into each stage copy, 60/8 I_B
-COMPENSATION_UNITS = 4  # capacitors at each copy's drain, one for every 15 pfet units
+COPY_UNITS = 45      # pfet units into each stage copy, 45/8 I_B
+COMPENSATION_UNITS = 4  # capacitors at each copy's drain
 
 
 def mos(name, d, g, s, kind, finger, length, fingers, note=""):
@@ -37,7 +37,7 @@ def stage_copy(tag, gate, input_fingers, cascode_fingers, target, cascode_note, 
     shared = [f"* The copy's source is {target}'s own, above the coil, so both take the coil's DC drop."] if shared_source else []
     degeneration = []
     if strips:
-        degeneration = [f"* {strips} unit strips in parallel, 12 times the 0.5 ohm of Ls, give the copy M1's 3 mV of source drop."]
+        degeneration = [f"* {strips} unit strips in parallel, 16 times the 0.76 ohm of Ls and the drawn s1 path, give the copy M1's 4 mV of source drop."]
         degeneration += [res(f"xg{tag}_{i}", source, "vss", 5.73, 1.62) for i in range(strips)]
     side, note = 45, f"{4 * COMPENSATION_UNITS} pF in all, dominant pole of the loop"
     if loaded:
@@ -48,7 +48,7 @@ def stage_copy(tag, gate, input_fingers, cascode_fingers, target, cascode_note, 
         driver = [
             res(f"xt{tag}", tail, "vss", 0.35, 15, "tail, about 40 uA"),
             mos(f"xf{tag}", fold, fold, "vdd", "pfet", 4, 0.5, 2, "wide, so that the fold node stays above the tail at ss_cold"),
-            mos(f"xo{tag}", gate, fold, "vdd", "pfet", 4, 0.5, 16, "eight times xf" + tag),
+            mos(f"xo{tag}", gate, fold, "vdd", "pfet", 4, 0.5, 8, "four times xf" + tag),
             mos(f"xd{tag}", gate, gate, "vss", "nfet", 5, 0.15, 1,
                 "gate diode, low impedance for the replica's gates during the search"),
         ]
@@ -93,24 +93,24 @@ L = [
     "* loop reference, 0.76 vdd, near stage 1's drain",
     res("xvt", "vdd", "vr", 0.35, 21),
     res("xvb", "vr", "vss", 0.35, 66.5),
-    *stage_copy("1", "vb1", 16, 4, "M1", "M2 copy at M2's density, gate at vdd", strips=28),
-    *stage_copy("3", "vb2", 16, 8, "M3", "M4 copy, gate at vdd, 8 fingers against 4 at M4's density to make up for its lower Vds", loaded=True,
+    *stage_copy("1", "vb1", 12, 4, "M1", "M2 copy, gate at vdd, 4 fingers against 3 at M2's density to make up for its stress as a short island", strips=14),
+    *stage_copy("3", "vb2", 12, 6, "M3", "M4 copy, gate at vdd, 6 fingers against 3 at M4's density to make up for its lower Vds", loaded=True,
                shared_source="s2"),
     "",
     "* I_half input, level-shifted diode",
-    mos("xpha", "ihalf", "vgh", "vdd", "pfet", 2.8, 0.5, 1, "low density for a small Vdsat in xp6"),
+    mos("xpha", "ihalf", "vgh", "vdd", "pfet", 2.8, 0.5, 2, "a pair at the middle of its row, low density for a small Vdsat in xp6"),
     mos("xnfh", "vdd", "ihalf", "vgh", "nfet", 4, 0.15, 2, "about 5 uA, matches the ib level"),
     res("xrht", "vgh", "vch", 0.35, 86, "90 kohm"),
     res("xrhb", "vch", "vss", 0.35, 29, "30 kohm"),
     "xcch ihalf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF",
     "",
     "* vbsf, 40 I_half into the follower sink's diode, the same at every code",
-    mos("xpf", "pf", "vgh", "vdd", "pfet", 2.8, 0.5, 40, "40 times xpha, 62.5 uA"),
-    mos("xpfc", "vbsf", "vch", "pf", "pfet", 2.8, 0.5, 40),
+    mos("xpf", "pf", "vgh", "vdd", "pfet", 2.8, 0.5, 80, "40 times xpha, 62.5 uA"),
+    mos("xpfc", "vbsf", "vch", "pf", "pfet", 2.8, 0.5, 80),
     mos("xn3", "vbsf", "vbsf", "vss", "nfet", 2, 0.5, 1, "one finger of the sink"),
     "",
     "* isf, 12 I_half. No cascode because the replica gate sits within 0.2 V of vdd at ss.",
-    mos("xp6", "isf", "vgh", "vdd", "pfet", 2.8, 0.5, 12, "12 times xpha, 18.75 uA"),
+    mos("xp6", "isf", "vgh", "vdd", "pfet", 2.8, 0.5, 24, "12 times xpha, 18.75 uA"),
     ".ends bias_mirror",
 ]
 Path(__file__).with_suffix(".spice").write_text("\n".join(L) + "\n")

@@ -17,11 +17,11 @@ xvt vdd vr vss sky130_fd_pr__res_high_po w=0.35 l=21
 xvb vr vss vss sky130_fd_pr__res_high_po w=0.35 l=66.5
 
 * M1 copy, its cascode drain x1 held at vr by the loop
-xp1 p1 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98  $ 60 units, 60/8 I_B
-xp1c x1 vcp p1 vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98
-xc1 x1 vdd m1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ M2 copy at M2's density, gate at vdd
-xi1 m1 vb1 s1 vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22  $ input copy in 5 um fingers, same Vds as M1
-* 28 unit strips in parallel, 12 times the 0.5 ohm of Ls, give the copy M1's 3 mV of source drop.
+xp1 p1 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=45 ad=26.68 as=26.68 pd=197.34 ps=197.34  $ 45 units, 45/8 I_B
+xp1c x1 vcp p1 vdd sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=45 ad=26.68 as=26.68 pd=197.34 ps=197.34
+xc1 x1 vdd m1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ M2 copy, gate at vdd, 4 fingers against 3 at M2's density to make up for its stress as a short island
+xi1 m1 vb1 s1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ input copy in 5 um fingers, same Vds as M1
+* 14 unit strips in parallel, 16 times the 0.76 ohm of Ls and the drawn s1 path, give the copy M1's 4 mV of source drop.
 xg1_0 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
 xg1_1 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
 xg1_2 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
@@ -36,20 +36,6 @@ xg1_10 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
 xg1_11 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
 xg1_12 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
 xg1_13 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
-xg1_14 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
-xg1_15 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
-xg1_16 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
-xg1_17 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
-xg1_18 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
-xg1_19 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
-xg1_20 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
-xg1_21 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
-xg1_22 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
-xg1_23 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
-xg1_24 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
-xg1_25 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
-xg1_26 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
-xg1_27 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
 * loop amplifier: x rises, the pair steers more current into the gate diode
 xr1 vdd vr t1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs1 a1 x1 t1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long pair, whose large Vgs keeps the tail below the fold node at ss_cold
@@ -63,17 +49,17 @@ xk1_2 x1 vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xk1_3 x1 vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * M3 copy, its cascode drain x3 held at vr by the loop
-xp3 p3 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98  $ 60 units, 60/8 I_B
-xp3c x3 vcp p3 vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98
-xc3 x3 vdd m3 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ M4 copy, gate at vdd, 8 fingers against 4 at M4's density to make up for its lower Vds
+xp3 p3 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=45 ad=26.68 as=26.68 pd=197.34 ps=197.34  $ 45 units, 45/8 I_B
+xp3c x3 vcp p3 vdd sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=45 ad=26.68 as=26.68 pd=197.34 ps=197.34
+xc3 x3 vdd m3 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32  $ M4 copy, gate at vdd, 6 fingers against 3 at M4's density to make up for its lower Vds
 * The copy's source is M3's own, above the coil, so both take the coil's DC drop.
-xi3 m3 vb2 s2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22  $ input copy in 5 um fingers, same Vds as M3
+xi3 m3 vb2 s2 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ input copy in 5 um fingers, same Vds as M3
 * loop amplifier: x rises, the pair steers more current into the gate diode
 xr3 vdd vr t3 vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs3 a3 x3 t3 vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long pair, whose large Vgs keeps the tail below the fold node at ss_cold
 xt3 t3 vss vss sky130_fd_pr__res_high_po w=0.35 l=15  $ tail, about 40 uA
 xf3 a3 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ wide, so that the fold node stays above the tail at ss_cold
-xo3 vb2 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22  $ eight times xf3
+xo3 vb2 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ four times xf3
 xd3 vb2 vb2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ gate diode, low impedance for the replica's gates during the search
 xk3_0 x3 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ 80 pF in all, dominant pole of the loop with its stronger driver
 xk3_1 x3 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
@@ -81,17 +67,17 @@ xk3_2 x3 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xk3_3 x3 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * I_half input, level-shifted diode
-xpha ihalf vgh vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ low density for a small Vdsat in xp6
+xpha ihalf vgh vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.5 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36  $ a pair at the middle of its row, low density for a small Vdsat in xp6
 xnfh vdd ihalf vgh vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ about 5 uA, matches the ib level
 xrht vgh vch vss sky130_fd_pr__res_high_po w=0.35 l=86  $ 90 kohm
 xrhb vch vss vss sky130_fd_pr__res_high_po w=0.35 l=29  $ 30 kohm
 xcch ihalf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF
 
 * vbsf, 40 I_half into the follower sink's diode, the same at every code
-xpf pf vgh vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=0.5 nf=40 ad=16.24 as=17.052 pd=123.6 ps=129.78  $ 40 times xpha, 62.5 uA
-xpfc vbsf vch pf vdd sky130_fd_pr__pfet_01v8 w=112 l=0.5 nf=40 ad=16.24 as=17.052 pd=123.6 ps=129.78
+xpf pf vgh vdd vdd sky130_fd_pr__pfet_01v8 w=224 l=0.5 nf=80 ad=32.48 as=33.292 pd=247.2 ps=253.38  $ 40 times xpha, 62.5 uA
+xpfc vbsf vch pf vdd sky130_fd_pr__pfet_01v8 w=224 l=0.5 nf=80 ad=32.48 as=33.292 pd=247.2 ps=253.38
 xn3 vbsf vbsf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one finger of the sink
 
 * isf, 12 I_half. No cascode because the replica gate sits within 0.2 V of vdd at ss.
-xp6 isf vgh vdd vdd sky130_fd_pr__pfet_01v8 w=33.6 l=0.5 nf=12 ad=4.872 as=5.684 pd=37.08 ps=43.26  $ 12 times xpha, 18.75 uA
+xp6 isf vgh vdd vdd sky130_fd_pr__pfet_01v8 w=67.2 l=0.5 nf=24 ad=9.744 as=10.556 pd=74.16 ps=80.34  $ 12 times xpha, 18.75 uA
 .ends bias_mirror

@@ -2,10 +2,11 @@
 """Types out cells/cal_replica.spice."""
 from pathlib import Path
 
-from junctions import group
+from junctions import group, island_sa
 
-HALF_FINGERS = 56      # 5 um fingers in each half
-THRESHOLD_UNITS = 124  # mirror units in I_t
+HALF_FINGERS = 60      # 5 um fingers in each half, five islands of 12 drawn as M3's
+ISLAND = 12
+THRESHOLD_UNITS = 134  # mirror units in I_t
 STEP_UNITS = 8         # mirror units in I_v, on each side of the gate string
 STRING_STRIPS = 2      # unit strips on each side of the gate string
 LOAD_STRIPS = 1        # unit strips in series in each load
@@ -18,6 +19,13 @@ FINGER_PERIMETER = 2 * 4 * (5 + 0.29) / 7
 
 def fingers(name, d, g, s, count, note=""):
     return group(name, d, g, s, "nfet", 5, 0.15, count, FINGER_AREA, FINGER_PERIMETER, note)
+
+
+def half(name, d, g):
+    """A replica half, with the stress of the islands of 12 that it will be drawn in."""
+    line = fingers(name, d, g, "vss", HALF_FINGERS)
+    sa = island_sa(ISLAND, 0.15)
+    return line + f" sa={sa:.4f} sb={sa:.4f}"
 
 
 def units(name, drain, count, note=""):
@@ -53,9 +61,9 @@ a(units("xnp", "pv", STEP_UNITS, "I_v into the pfet diode"))
 a(group("xpv", "pv", "pv", "vdd", "pfet", 8, 1, STEP_UNITS, note="pfet diode"))
 a(group("xpg", "g2", "pv", "vdd", "pfet", 8, 1, STEP_UNITS, note="I_v into g2"))
 a("")
-a("* replica halves, M1's finger")
-a(fingers("xh1", "h1", "g1", "vss", HALF_FINGERS))
-a(fingers("xh2", "h2", "g2", "vss", HALF_FINGERS))
+a("* replica halves, M1's finger and island")
+a(half("xh1", "h1", "g1"))
+a(half("xh2", "h2", "g2"))
 a("")
 a("* cascodes, off with cal_on")
 a("* Their finger counts set the halves' Vds, worth about 0.7 % of current each 10 mV at L 0.15 um.")

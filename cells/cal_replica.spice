@@ -25,9 +25,9 @@ xnp pv nr sx vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpv pv pv vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8  $ pfet diode
 xpg g2 pv vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8  $ I_v into g2
 
-* replica halves, M1's finger
-xh1 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457 m=56 mult=56
-xh2 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457 m=56 mult=56
+* replica halves, M1's finger and island
+xh1 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457 m=60 mult=60 sa=1.7446 sb=1.7446
+xh2 h2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.8286 as=0.8286 pd=6.0457 ps=6.0457 m=60 mult=60 sa=1.7446 sb=1.7446
 
 * cascodes, off with cal_on
 * Their finger counts set the halves' Vds, worth about 0.7 % of current each 10 mV at L 0.15 um.
@@ -40,8 +40,8 @@ xc2 inn cal_on h2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.8286 as=0.8286 pd=
 * The balance inp = inn holds I2 - I1 = I_t, that is gm R_d = I_t/I_v of a half.
 xrl1_0 vdd inp vss sky130_fd_pr__res_high_po w=5.73 l=1.62
 xrl2_0 vdd inn vss sky130_fd_pr__res_high_po w=5.73 l=1.62
-xnt inp nr sx vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=124 mult=124  $ I_t
-xntd inn vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=124 mult=124  $ off, equal drain capacitance and kickback on both inputs
+xnt inp nr sx vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=134 mult=134  $ I_t
+xntd inn vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=134 mult=134  $ off, equal drain capacitance and kickback on both inputs
 
 * wire estimates
 cw_nr nr vss 20f

@@ -2,13 +2,18 @@
 .subckt heron_lna rf_in rf_out iref vref code4 code3 code2 code1 code0 cmp_clk cal_on cmp_out vdd vss
 
 * Signal path
-xnetwork rf_in g1 vss input_network
+xnetwork rf_in gate vss input_network
 xcore g1 s1 s2 d2 pk pk1 ib ihalf vbsf isf vb2 vdd vss heron_core
 xlr1 vdd pk1 coil l=5n
-xls s1 vss coil l=1.0n
+xls source vss coil l=1.0n
 xlpk pk d2 coil l=3.6n
 xls2 s2 vss coil l=1n
 xfollower d2 rf_out vbsf isf vdd vss source_follower
+
+* Drawn paths from g1 and s1 to M1, as the layout script estimates them
+* The C-only extraction carries no resistance, so the estimates stand here in series.
+rpath_g1 gate g1 {path_g1_ohm}
+rpath_s1 s1 source {path_s1_ohm}
 
 * Bias and calibration sense
 xdac iref code4_buf code3_buf code2_buf code1_buf code0_buf ib ihalf vdd vss bias_dac

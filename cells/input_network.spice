@@ -11,6 +11,6 @@ xct rf_in a sky130_fd_pr__cap_mim_m3_1 w=46.75 l=46.75
 xlp a vss coil l=9.25n
 
 * Gate coil Lg and AC coupling, 14.9 pF
-xlg a b coil l=4.25n
+xlg a b coil l=3.0n
 xcc b g1 sky130_fd_pr__cap_mim_m3_1 w=86.35 l=86.35
 .ends input_network

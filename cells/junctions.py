@@ -27,3 +27,19 @@ def group(name, d, g, s, kind, finger, length, count, area=None, perimeter=None,
     if count > 1:
         line += f" m={count} mult={count}"
     return line + (f"  $ {note}" if note else "")
+
+
+def island_sa(fingers, length, end=0.36, space=0.36):
+    """sa = sb of one finger that carries the mean stress of an island of fingers, um.
+
+    BSIM4 takes stress from 1/(sa + l/2) + 1/(sb + l/2) averaged over the fingers; end is the
+    diffusion beyond the outer gates and space the diffusion between two gates, as drawn in
+    layout/heron_core.py.
+    """
+    pitch = space + length
+    total = 0.0
+    for k in range(fingers):
+        sa = end + k * pitch
+        sb = end + (fingers - 1 - k) * pitch
+        total += 1 / (sa + length / 2) + 1 / (sb + length / 2)
+    return 2 * fingers / total - length / 2

@@ -15,6 +15,7 @@ GROUPS = [
     ("r1", ["xdut.xcore.xstage1.xr1"]),
     ("r1_coil", ["xdut.xlr1."]),
     ("ls", ["xdut.xls."]),
+    ("paths", ["xdut.rpath_"]),
     ("lg", ["xdut.xnetwork.xlg."]),
     ("network", ["xdut.xnetwork."]),
     ("m3", ["xdut.xcore.xstage2.xm3."]),

@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from tests.conftest import CASES
@@ -54,15 +56,83 @@ def test_multiplied_transistor_fails():
         merged(["X0 a b c vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=5 l=0.15 m=2"])
 
 
+def write_stress(path, devices):
+    path.write_text(json.dumps({"devices": [
+        {"kind": kind, "gate": gate, "sides": sides, "w": w, "l": l, "fingers": fingers}
+        for kind, gate, sides, w, l, fingers in devices]}))
+    return path
+
+
+# The drawn fingers of extracted_fingers.spice: X0 to X2 in one island of three, X3 and X4 alone
+DRAWN = [
+    ("n", "b", ["c", "a"], 5.0, 0.15, [[0.36, 1.38], [0.87, 0.87], [1.38, 0.36]]),
+    ("n", "b", ["a", "c"], 4.0, 0.15, [[0.36, 0.36]]),
+    ("p", "b", ["vdd", "a"], 4.0, 0.5, [[0.36, 0.36]]),
+]
+
+
+def test_lone_finger_keeps_its_own_sa():
+    assert merge_fingers.equivalent_sa([(0.36, 0.36)], 0.15) == pytest.approx(0.36)
+
+
+def test_island_sa_is_the_mean_stress():
+    fingers = [(0.36, 1.38), (0.87, 0.87), (1.38, 0.36)]
+    mean = sum(1 / (a + 0.075) + 1 / (b + 0.075) for a, b in fingers) / 6
+    sa = merge_fingers.equivalent_sa(fingers, 0.15)
+    assert 1 / (sa + 0.075) == pytest.approx(mean)
+    # the middle finger's 0.87 um either side lies between the ends' and the result
+    assert 0.36 < sa < 0.87
+
+
+def test_groups_take_their_drawn_stress(tmp_path):
+    stress = merge_fingers.load_stress(write_stress(tmp_path / "stress.json", DRAWN))
+    text, _, _ = merge_fingers.merge(NETLIST.read_text().splitlines()[1:], stress)
+    _, group = device(text, "X0")
+    _, lone = device(text, "X3")
+    assert float(group["sa"]) == float(group["sb"]) == pytest.approx(
+        merge_fingers.equivalent_sa([(0.36, 1.38), (0.87, 0.87), (1.38, 0.36)], 0.15), abs=1e-4)
+    assert float(lone["sa"]) == pytest.approx(0.36)
+
+
+def test_extracted_transistor_without_drawn_fingers_fails(tmp_path):
+    stress = merge_fingers.load_stress(write_stress(tmp_path / "stress.json", DRAWN[:2]))
+    with pytest.raises(ValueError, match="no drawn fingers"):
+        merge_fingers.merge(NETLIST.read_text().splitlines()[1:], stress)
+
+
+def test_finger_count_that_differs_fails(tmp_path):
+    short = [("n", "b", ["c", "a"], 5.0, 0.15, [[0.36, 0.87], [0.87, 0.36]])] + DRAWN[1:]
+    stress = merge_fingers.load_stress(write_stress(tmp_path / "stress.json", short))
+    with pytest.raises(ValueError, match="3 fingers extracted and 2 drawn"):
+        merge_fingers.merge(NETLIST.read_text().splitlines()[1:], stress)
+
+
+def test_drawn_transistor_missing_from_the_extraction_fails(tmp_path):
+    extra = DRAWN + [("n", "z", ["a", "c"], 5.0, 0.15, [[0.36, 0.36]])]
+    stress = merge_fingers.load_stress(write_stress(tmp_path / "stress.json", extra))
+    with pytest.raises(ValueError, match="missing from the extraction"):
+        merge_fingers.merge(NETLIST.read_text().splitlines()[1:], stress)
+
+
+def test_garbled_stress_file_fails(tmp_path):
+    path = tmp_path / "stress.json"
+    path.write_text('{"devices": [{"kind": "n"')
+    with pytest.raises(ValueError):
+        merge_fingers.load_stress(path)
+
+
 def test_netlist_not_from_magic_fails(tmp_path):
     source = tmp_path / "other.spice"
     source.write_text("* heron_core\n.subckt heron_core a\n.ends\n")
+    stress = write_stress(tmp_path / "stress.json", DRAWN)
     with pytest.raises(SystemExit):
-        merge_fingers.main(["merge_fingers", str(source), str(tmp_path / "out.spice")])
+        merge_fingers.main(["merge_fingers", str(source), str(stress), str(tmp_path / "out.spice")])
 
 
 def test_written_netlist_names_its_origin(tmp_path):
     target = tmp_path / "merged.spice"
-    merge_fingers.main(["merge_fingers", str(NETLIST), str(target)])
+    stress = write_stress(tmp_path / "stress.json", DRAWN)
+    merge_fingers.main(["merge_fingers", str(NETLIST), str(stress), str(target)])
     first = target.read_text().splitlines()[0]
     assert "extracted by Magic" in first and "5 fingers in 3 instances" in first
+    assert "sa and sb from the layout script" in first

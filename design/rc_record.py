@@ -1,0 +1,201 @@
+#!/usr/bin/env python3
+"""Writes doc/rc_record.md from the runs of make rc-record: the rf bench on the C-only merged
+extraction of heron_core, which CI simulates, against the same bench on Magic's RC extraction.
+
+python3 -m design.rc_record C_ONLY RC > doc/rc_record.md, where C_ONLY and RC are the --out folders
+of the two signoff sim runs of the rf bench (build/rc_record/c and build/rc_record/rc); RECORD_COMMIT
+names the commit that the runs were made from.
+
+A comparison outside its tolerance is written down as missed; a missing run, corner or figure, or a
+run whose heron_core is not the netlist that it should be, is an error and no record is written.
+"""
+
+import sys
+from pathlib import Path
+
+from design.runlog import RunError, commit, figures
+
+CORNERS = ["tt", "ss_hot"]
+
+# (figure of the rf bench, what it is, unit of the value, unit of the difference, tolerance)
+COMPARED = [
+    ("nf_max_db", "largest noise figure, 0.8 to 2.5 GHz", "dB", "dB", 0.1),
+    ("gain_min_db", "least gain, 0.8 to 2.5 GHz", "dB", "dB", 0.2),
+    ("m1_density_error_pct", "M1's density against M3's", "%", "pp", 1.0),
+    ("m3_density_error_pct", "M3's density against the replica's", "%", "pp", 1.0),
+]
+CODE = "code"
+
+# The words that signoff writes above an extracted heron_core: the project's merged netlist for the
+# C-only run, Magic's own for the RC run
+MERGED = "extracted by the project"
+MAGIC = "extracted by Magic"
+
+COMMAND = "signoff sim signoff/heron.toml rf --corner tt,ss_hot --samples 0 -j 2"
+RC_DEFINES = "-D parasitics=rc -D merged="
+
+
+def core_netlist(run):
+    """(words above .subckt heron_core, count of resistors in it) from the cells.spice of one run folder."""
+    path = Path(run) / "cells.spice"
+    if not path.is_file():
+        raise RunError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "heron_core"]]
+    if len(starts) != 1:
+        raise RunError(f"{path}: {len(starts)} subcircuits heron_core, expected one")
+    above = []
+    for line in reversed(lines[:starts[0]]):
+        if not line.lstrip().startswith("*"):
+            break
+        above.append(line)
+    sources = [words for words in (MERGED, MAGIC) if any(words in line for line in above)]
+    if len(sources) != 1:
+        raise RunError(f"{path}: heron_core says neither {MERGED!r} nor {MAGIC!r} above it")
+    resistors = 0
+    for line in lines[starts[0] + 1:]:
+        words = line.lower().split()
+        if words[:1] == [".ends"]:
+            break
+        if words and words[0].startswith("r"):
+            resistors += 1
+    else:
+        raise RunError(f"{path}: heron_core has no .ends")
+    return sources[0], resistors
+
+
+def check_netlists(c_only, rc):
+    """The resistors of the RC run's heron_core at each corner, after checking that the C-only runs
+    simulate the project's merged netlist and the RC runs Magic's own netlist with resistors in it.
+
+    The merged netlist may hold resistors of its own (ties of floating nodes), so the C-only side is
+    told by its source alone.
+    """
+    counts = {}
+    for corner in CORNERS:
+        source, resistors = core_netlist(c_only / "spec" / "rf" / corner)
+        if source != MERGED:
+            raise RunError(f"{c_only / 'spec' / 'rf' / corner}: heron_core is not the merged C-only netlist "
+                           f"({source}, {resistors} resistors)")
+        source, resistors = core_netlist(rc / "spec" / "rf" / corner)
+        if source != MAGIC or not resistors:
+            raise RunError(f"{rc / 'spec' / 'rf' / corner}: heron_core is not Magic's RC netlist "
+                           f"({source}, {resistors} resistors)")
+        counts[corner] = resistors
+    return counts
+
+
+def read(folder, corner):
+    """The code and the compared figures of the rf bench's run at one corner, each of which must be printed."""
+    run = Path(folder) / "spec" / "rf" / corner
+    printed = figures(run)
+    names = [CODE] + [name for name, *_ in COMPARED]
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise RunError(f"{run}: {', '.join(missing)} not printed")
+    return {name: printed[name] for name in names}
+
+
+def compare(c_only, rc):
+    """[(corner, name, about, C-only, RC, RC less C-only, tolerance, holds)] over the corners and figures."""
+    rows = []
+    for corner in CORNERS:
+        first, second = c_only[corner], rc[corner]
+        for name, about, _, _, tolerance in COMPARED:
+            difference = second[name] - first[name]
+            rows.append((corner, name, about, first[name], second[name], difference, tolerance,
+                         abs(difference) <= tolerance))
+    return rows
+
+
+def value(number, unit):
+    """A figure as the bench prints it, to four places."""
+    return f"{number:+.4f} %" if unit == "%" else f"{number:.4f} {unit}"
+
+
+def table(rows):
+    units = {name: (unit, difference) for name, _, unit, difference, _ in COMPARED}
+    lines = ["| corner | figure | C-only | RC | RC less C-only | tolerance | agreement |",
+             "|---|---|---|---|---|---|---|"]
+    for corner, name, about, first, second, difference, tolerance, holds in rows:
+        unit, step = units[name]
+        lines.append(f"| {corner} | {about} (`rf.{name}`) | {value(first, unit)} | {value(second, unit)} "
+                     f"| {difference:+.4f} {step} | {tolerance:g} {step} | {'holds' if holds else 'missed'} |")
+    return lines
+
+
+def code_table(c_only, rc):
+    lines = ["| corner | code, C-only | code, RC |", "|---|---|---|"]
+    for corner in CORNERS:
+        lines.append(f"| {corner} | {c_only[corner][CODE]:.0f} | {rc[corner][CODE]:.0f} |")
+    return lines
+
+
+def verdict(rows):
+    """The closing sentences: every comparison holds, or each miss by name, size and tolerance."""
+    missed = [row for row in rows if not row[7]]
+    if not missed:
+        return [f"All {len(rows)} comparisons hold: the RC extraction agrees with the C-only run within every "
+                "tolerance at both corners."]
+    units = {name: step for name, _, _, step, _ in COMPARED}
+    lines = [f"{len(missed)} of {len(rows)} comparisons miss:", ""]
+    for corner, name, _, _, _, difference, tolerance, _ in missed:
+        step = units[name]
+        lines.append(f"- `rf.{name}` at {corner}: {difference:+.4f} {step} against a tolerance of {tolerance:g} {step}")
+    lines += ["", "The C-only netlist that CI simulates does not stand for the RC extraction of this layout."]
+    return lines
+
+
+def record(c_only, rc):
+    c_only, rc = Path(c_only), Path(rc)
+    made_at = commit()
+    resistors = check_netlists(c_only, rc)
+    first = {corner: read(c_only, corner) for corner in CORNERS}
+    second = {corner: read(rc, corner) for corner in CORNERS}
+    rows = compare(first, second)
+    counts = sorted(set(resistors.values()))
+    count = " and ".join(str(number) for number in counts)
+    out = [
+        "# RC extraction of the drawn core against the C-only run",
+        "",
+        f"Generated by `python3 -m design.rc_record` from `make rc-record` at commit {made_at}; do not",
+        "edit by hand. Two runs of the rf bench at tt and ss_hot, without mismatch, on the same layout of",
+        "heron_core:",
+        "",
+        f"- C-only, `{COMMAND}`: heron_core is the netlist",
+        "  that CI simulates, Magic's capacitance-only extraction with its parallel fingers merged",
+        "  (`build/merged/heron_core.spice`, from `make merged`).",
+        f"- RC, the same command with `{RC_DEFINES}`: heron_core is Magic's own netlist of its",
+        f"  extraction with the kit's sheet and contact resistances ({count} resistors), fingers not",
+        "  merged. This run is outside CI, which keeps the C-only netlist.",
+        "",
+        "Each figure is the rf bench's at the code that its own replica search found. The difference is the",
+        "RC run's value less the C-only run's; for the two density errors it is in percentage points (pp).",
+        "A comparison holds when the size of its difference is at most its tolerance.",
+        "",
+        *table(rows),
+        "",
+        "The codes that the replica search of each run found:",
+        "",
+        *code_table(first, second),
+        "",
+        *verdict(rows),
+    ]
+    return "\n".join(out) + "\n"
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        text = record(argv[1], argv[2])
+    except RunError as error:
+        print(f"error: rc record: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,12 @@
+* The cells of bench rf
+* heron_core, extracted by Magic
+.subckt heron_core g1 s1 s2 d2 pk pk1 ib ihalf vbsf isf vb2 vdd vss
+X33 s1 g1 xstage1_mid vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X36 d1 vdd xstage1_mid vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+C0 xstage1_mid vss 1.2e-13
+.ends heron_core
+* coil
+.subckt coil a b l=1n
+l1 a m {l}
+r1 m b {0.5*l/1n}
+.ends coil
