@@ -95,13 +95,18 @@ model-records: venv merged
 		--out $(BUILD)/model_records
 	RECORD_COMMIT='$(RECORD_COMMIT)' $(PYTHON) -m design.model_records $(BUILD)/model_records/spec/model > doc/model_records.md
 
-# The rf bench at tt and ss_hot on the C-only merged netlist that CI simulates and on Magic's own RC
-# extraction of the core (parasitics=rc, merged= empty), outside CI; the record compares the two
+# The rf bench at tt and ss_hot on the C-only merged netlist that CI simulates and on Magic's RC
+# extraction of the core with every finger kept and given its stress, outside CI; the record
+# compares the two. The RC netlist carries its own paths, so the benches' estimates are set to none.
 rc-record: venv merged
 	signoff sim signoff/heron.toml rf --corner tt,ss_hot --samples 0 -j 2 --out $(BUILD)/rc_record/c \
 		|| echo "note: signoff sim reported a missed row or a failed run; the record refuses a failed run"
-	signoff sim signoff/heron.toml rf --corner tt,ss_hot --samples 0 -j 2 -D parasitics=rc -D merged= -D core_paths=design/rc_paths.spice \
-		--out $(BUILD)/rc_record/rc \
+	signoff extract signoff/heron.toml heron_core -D parasitics=rc -D merged= --to $(BUILD)/rc_record/magic \
+		--out $(BUILD)/rc_record/magic/log
+	$(PYTHON) -m design.merge_fingers --fingers $(BUILD)/rc_record/magic/heron_core.spice \
+		$(BUILD)/gds/heron_core.stress.json $(BUILD)/rc_record/heron_core_rc.spice
+	signoff sim signoff/heron.toml rf --corner tt,ss_hot --samples 0 -j 2 -D parasitics=rc \
+		-D merged=$(BUILD)/rc_record/heron_core_rc.spice -D core_paths=design/rc_paths.spice --out $(BUILD)/rc_record/rc \
 		|| echo "note: signoff sim reported a missed row or a failed run; the record refuses a failed run"
 	RECORD_COMMIT='$(RECORD_COMMIT)' $(PYTHON) -m design.rc_record $(BUILD)/rc_record/c $(BUILD)/rc_record/rc > doc/rc_record.md
 

@@ -17,9 +17,9 @@ rs src rf_in 50
 xnet rf_in g1 0 input_network
 
 xcore g1 s1 s2 d2 pk pk1 ib ihalf vbsf isf vb2 vdd 0 heron_core
-xlr1 vdd pk1 coil l=5n
+xlr1 vdd pk1 coil l=6.5n
 xls s1 0 coil l=1.0n
-xlpk pk d2 coil l=3.6n
+xlpk pk d2 coil l=4.2n
 xls2 s2 0 coil l=1n
 xsf d2 rf_out vbsf isf vdd 0 source_follower
 xml rf_out 0 mixer_load

@@ -12,7 +12,7 @@ rs src rf_in 50 noisy=0
 xnet rf_in g1 0 input_network
 xs1 g1 s1 d1 pk1 vb1 vdd1 0 lna_stage1
 xls s1 0 coil l=1.0e-9
-xlr1 vdd1 pk1 coil l=5e-9
+xlr1 vdd1 pk1 coil l=6.5e-9
 
 * vb1 from a 1/32 diode of M1 at 196.9 uA (87.5 I_B at I_B = 72 uA)
 xmb vb1 vb1 0 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=1.74 ps=4.06

@@ -1,15 +1,15 @@
 Heron stage 2, follower and bias mirrors from stage 1's load
 
-.param ibias=62.5u lpk=3.6n
+.param ibias=62.5u lpk=4.2n
 vdd vdd 0 {vdd}
 
 * bench bias: DAC outputs as ideal sinks, replica tail as a 0.7 V load
 iib ib 0 {ibias}
 ihf ihalf 0 1.5625u
 
-* stage 1 output as R1 and its 5 nH coil to vdd, kept quiet for the stage 2 noise
+* stage 1 output as R1 and its 6.5 nH coil to vdd, kept quiet for the stage 2 noise
 vsrc src 0 dc {vdd} ac 1
-lr1 src pk1 5n
+lr1 src pk1 6.5n
 r1 pk1 d1 80 noisy=0
 
 xs2 d1 d2 pk s2 vb2 vdd 0 lna_stage2

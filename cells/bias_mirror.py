@@ -37,7 +37,7 @@ def stage_copy(tag, gate, input_fingers, cascode_fingers, target, cascode_note, 
     shared = [f"* The copy's source is {target}'s own, above the coil, so both take the coil's DC drop."] if shared_source else []
     degeneration = []
     if strips:
-        degeneration = [f"* {strips} unit strips in parallel, 16 times the 0.76 ohm of Ls and the drawn s1 path, give the copy M1's 4 mV of source drop."]
+        degeneration = [f"* {strips} unit strips in parallel and the copy's own source wiring give it about 16 times the 0.76 ohm of Ls and the drawn s1 path, M1's 4 mV of source drop."]
         degeneration += [res(f"xg{tag}_{i}", source, "vss", 5.73, 1.62) for i in range(strips)]
     side, note = 45, f"{4 * COMPENSATION_UNITS} pF in all, dominant pole of the loop"
     if loaded:
@@ -93,7 +93,7 @@ L = [
     "* loop reference, 0.76 vdd, near stage 1's drain",
     res("xvt", "vdd", "vr", 0.35, 21),
     res("xvb", "vr", "vss", 0.35, 66.5),
-    *stage_copy("1", "vb1", 12, 4, "M1", "M2 copy, gate at vdd, 4 fingers against 3 at M2's density to make up for its stress as a short island", strips=14),
+    *stage_copy("1", "vb1", 12, 4, "M1", "M2 copy, gate at vdd, 4 fingers against 3 at M2's density to make up for its stress as a short island", strips=16),
     *stage_copy("3", "vb2", 12, 6, "M3", "M4 copy, gate at vdd, 6 fingers against 3 at M4's density to make up for its lower Vds", loaded=True,
                shared_source="s2"),
     "",

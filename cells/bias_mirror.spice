@@ -21,7 +21,7 @@ xp1 p1 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=45 ad=26.68 as=26.68 p
 xp1c x1 vcp p1 vdd sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=45 ad=26.68 as=26.68 pd=197.34 ps=197.34
 xc1 x1 vdd m1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ M2 copy, gate at vdd, 4 fingers against 3 at M2's density to make up for its stress as a short island
 xi1 m1 vb1 s1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ input copy in 5 um fingers, same Vds as M1
-* 14 unit strips in parallel, 16 times the 0.76 ohm of Ls and the drawn s1 path, give the copy M1's 4 mV of source drop.
+* 16 unit strips in parallel and the copy's own source wiring give it about 16 times the 0.76 ohm of Ls and the drawn s1 path, M1's 4 mV of source drop.
 xg1_0 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
 xg1_1 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
 xg1_2 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
@@ -36,6 +36,8 @@ xg1_10 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
 xg1_11 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
 xg1_12 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
 xg1_13 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
+xg1_14 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
+xg1_15 s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62
 * loop amplifier: x rises, the pair steers more current into the gate diode
 xr1 vdd vr t1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs1 a1 x1 t1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long pair, whose large Vgs keeps the tail below the fold node at ss_cold

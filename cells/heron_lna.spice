@@ -4,9 +4,9 @@
 * Signal path
 xnetwork rf_in gate vss input_network
 xcore g1 s1 s2 d2 pk pk1 ib ihalf vbsf isf vb2 vdd vss heron_core
-xlr1 vdd pk1 coil l=5n
+xlr1 vdd pk1 coil l=6.5n
 xls source vss coil l=1.0n
-xlpk pk d2 coil l=3.6n
+xlpk pk d2 coil l=4.2n
 xls2 s2 vss coil l=1n
 xfollower d2 rf_out vbsf isf vdd vss source_follower
 

@@ -10,7 +10,7 @@ xm1 mid g1 s1 vss sky130_fd_pr__nfet_01v8 w=960 l=0.15 nf=192 ad=139.2 as=140.7 
 xm2 d1 vdd mid vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.3 pd=13.9 ps=24.5
 
 * Load R1, two unit strips in parallel (80 ohm)
-* The 5 nH coil from vdd to pk1 sits outside the core. It lifts the load toward 2.5 GHz, where
+* The 6.5 nH coil from vdd to pk1 sits outside the core. It lifts the load toward 2.5 GHz, where
 * stage 1 needs its gain for the noise figure, without adding DC drop over M2.
 xr1a pk1 d1 vss sky130_fd_pr__res_high_po w=5.73 l=1.62
 xr1b pk1 d1 vss sky130_fd_pr__res_high_po w=5.73 l=1.62

@@ -111,6 +111,36 @@ def stress_of_groups(groups, stress):
     return equivalents
 
 
+def keep_fingers(lines, stress):
+    """The netlist with every transistor kept and given its drawn group's sa and sb.
+
+    For an RC extraction, whose fingers sit on sub-nodes of their nets (Magic names them NET__...),
+    so that nothing can be merged; the net of a node is its name before the first "__".
+    """
+    fingers = defaultdict(list)
+    parsed = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            parsed.append((line, None))
+            continue
+        name, nodes, model, parameters = parse_device(line)
+        if not is_transistor(model):
+            parsed.append((line, None))
+            continue
+        if len(nodes) != 4 or any(key not in parameters for key in ("w", "l")):
+            raise ValueError(f"cannot read transistor line: {line.strip()}")
+        if any(key in parameters for key in ("m", "mult", "nf", "sa", "sb")):
+            raise ValueError(f"transistor already multiplied or stressed: {line.strip()}")
+        drain, gate, source, body = (node.split("__")[0] for node in nodes)
+        key = (model, gate, body, tuple(sorted((drain, source))), parameters["w"], parameters["l"], (None,) * 3)
+        fingers[key].append(name)
+        parsed.append((line, key))
+    equivalents = stress_of_groups(fingers, stress)
+    return [line.rstrip("\n") if key is None else f"{line.rstrip()} sa={equivalents[key]:.4f} sb={equivalents[key]:.4f}"
+            for line, key in parsed]
+
+
 def write_group(key, fingers, sa=None):
     model, gate, body, (first, second), width, length, stress = key
     name = fingers[0][0]
@@ -135,12 +165,22 @@ def write_group(key, fingers, sa=None):
 
 
 def main(argv):
+    keep = argv[1:2] == ["--fingers"]
+    if keep:
+        argv = argv[:1] + argv[2:]
     if len(argv) != 4:
-        sys.exit("usage: python3 -m design.merge_fingers EXTRACTED STRESS MERGED")
+        sys.exit("usage: python3 -m design.merge_fingers [--fingers] EXTRACTED STRESS MERGED")
     source = Path(argv[1])
     lines = source.read_text().splitlines()
     if not lines or "extracted by Magic" not in lines[0]:
         sys.exit(f"error: {source} does not start as Magic's extraction")
+    if keep:
+        text = keep_fingers(lines[1:], load_stress(argv[2]))
+        header = f"{lines[0]}, every finger kept, sa and sb from the layout script by design/merge_fingers.py"
+        Path(argv[3]).parent.mkdir(parents=True, exist_ok=True)
+        Path(argv[3]).write_text("\n".join([header] + text) + "\n")
+        print(f"{argv[3]}: every finger with its group's sa and sb")
+        return
     text, instances, fingers = merge(lines[1:], load_stress(argv[2]))
     header = (f"{lines[0]}, parallel fingers merged by design/merge_fingers.py ({fingers} fingers in "
               f"{instances} instances), sa and sb from the layout script")

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Writes doc/rc_record.md from the runs of make rc-record: the rf bench on the C-only merged
-extraction of heron_core, which CI simulates, against the same bench on Magic's RC extraction.
+extraction of heron_core, which CI simulates, against the same bench on Magic's RC extraction with
+the same stress.
 
 python3 -m design.rc_record C_ONLY RC > doc/rc_record.md, where C_ONLY and RC are the --out folders
 of the two signoff sim runs of the rf bench (build/rc_record/c and build/rc_record/rc); RECORD_COMMIT
@@ -26,17 +27,20 @@ COMPARED = [
 ]
 CODE = "code"
 
-# The words that signoff writes above an extracted heron_core: the project's merged netlist for the
-# C-only run, Magic's own for the RC run
+# The words that signoff writes above an extracted heron_core. Both runs simulate the project's own
+# netlists with the layout's stress: the merged C-only one, and Magic's RC extraction with every finger
+# kept, whose nodes are sub-nodes of their nets (NET__...).
 MERGED = "extracted by the project"
 MAGIC = "extracted by Magic"
 
 COMMAND = "signoff sim signoff/heron.toml rf --corner tt,ss_hot --samples 0 -j 2"
-RC_DEFINES = "-D parasitics=rc -D merged="
+RC_DEFINES = ("-D parasitics=rc -D merged=build/rc_record/heron_core_rc.spice "
+              "-D core_paths=design/rc_paths.spice")
 
 
 def core_netlist(run):
-    """(words above .subckt heron_core, count of resistors in it) from the cells.spice of one run folder."""
+    """(words above .subckt heron_core, resistors, transistor nodes that are sub-nodes, transistors
+    without sa) of heron_core in the cells.spice of one run folder."""
     path = Path(run) / "cells.spice"
     if not path.is_file():
         raise RunError(f"{path}: no such file")
@@ -52,35 +56,39 @@ def core_netlist(run):
     sources = [words for words in (MERGED, MAGIC) if any(words in line for line in above)]
     if len(sources) != 1:
         raise RunError(f"{path}: heron_core says neither {MERGED!r} nor {MAGIC!r} above it")
-    resistors = 0
+    resistors = subnodes = unstressed = 0
     for line in lines[starts[0] + 1:]:
         words = line.lower().split()
         if words[:1] == [".ends"]:
             break
         if words and words[0].startswith("r"):
             resistors += 1
+        if words and words[0].startswith("x") and ("__nfet_" in line or "__pfet_" in line):
+            subnodes += sum("__" in node for node in words[1:5])
+            unstressed += not any(word.startswith("sa=") for word in words)
     else:
         raise RunError(f"{path}: heron_core has no .ends")
-    return sources[0], resistors
+    return sources[0], resistors, subnodes, unstressed
 
 
 def check_netlists(c_only, rc):
     """The resistors of the RC run's heron_core at each corner, after checking that the C-only runs
-    simulate the project's merged netlist and the RC runs Magic's own netlist with resistors in it.
+    simulate the project's merged netlist and the RC runs the RC extraction, both with stress.
 
     The merged netlist may hold resistors of its own (ties of floating nodes), so the C-only side is
-    told by its source alone.
+    told by its nodes, which are whole nets.
     """
     counts = {}
     for corner in CORNERS:
-        source, resistors = core_netlist(c_only / "spec" / "rf" / corner)
-        if source != MERGED:
+        source, resistors, subnodes, unstressed = core_netlist(c_only / "spec" / "rf" / corner)
+        if source != MERGED or subnodes or unstressed:
             raise RunError(f"{c_only / 'spec' / 'rf' / corner}: heron_core is not the merged C-only netlist "
-                           f"({source}, {resistors} resistors)")
-        source, resistors = core_netlist(rc / "spec" / "rf" / corner)
-        if source != MAGIC or not resistors:
-            raise RunError(f"{rc / 'spec' / 'rf' / corner}: heron_core is not Magic's RC netlist "
-                           f"({source}, {resistors} resistors)")
+                           f"({source}, {subnodes} sub-nodes, {unstressed} transistors without sa)")
+        source, resistors, subnodes, unstressed = core_netlist(rc / "spec" / "rf" / corner)
+        if source != MERGED or not resistors or not subnodes or unstressed:
+            raise RunError(f"{rc / 'spec' / 'rf' / corner}: heron_core is not the RC netlist with stress "
+                           f"({source}, {resistors} resistors, {subnodes} sub-nodes, "
+                           f"{unstressed} transistors without sa)")
         counts[corner] = resistors
     return counts
 
@@ -165,9 +173,11 @@ def record(c_only, rc):
         f"- C-only, `{COMMAND}`: heron_core is the netlist",
         "  that CI simulates, Magic's capacitance-only extraction with its parallel fingers merged",
         "  (`build/merged/heron_core.spice`, from `make merged`).",
-        f"- RC, the same command with `{RC_DEFINES}`: heron_core is Magic's own netlist of its",
-        f"  extraction with the kit's sheet and contact resistances ({count} resistors), fingers not",
-        "  merged. This run is outside CI, which keeps the C-only netlist.",
+        f"- RC, the same command with `{RC_DEFINES}`: heron_core is Magic's",
+        f"  extraction with the kit's sheet and contact resistances ({count} resistors), every finger",
+        "  kept and given the same stress as in the merged netlist (`design/merge_fingers.py --fingers`),",
+        "  and the benches' estimates of the g1 and s1 paths set to none, since the extraction carries",
+        "  them. This run is outside CI, which keeps the C-only netlist.",
         "",
         "Each figure is the rf bench's at the code that its own replica search found. The difference is the",
         "RC run's value less the C-only run's; for the two density errors it is in percentage points (pp).",

@@ -11,7 +11,7 @@ from heron.data import MeasurementError, read_columns, report
 # Typical calibrated gain at 1.6 GHz, from the tt run of the calibration bench on the extracted core
 # (signoff sim signoff/heron.toml calibration --corner tt). Renew it whenever the circuit changes:
 # the project's own row g_typ_current fails when the tt run drifts from it by more than 0.05 dB.
-G_TYP_DB = 17.090
+G_TYP_DB = 18.488
 
 TONE_HZ = 1.6e9
 # Only the last part of each burst is measured, after the input network and the coupling have settled

@@ -63,7 +63,7 @@ SCHEMATIC_NETS.update({net: "xmirror_" + net for net in (
 LOAD_RESISTORS = {
     "r1": ("d1", "pk1", 5.73, 1.62, 2),
     "r2": ("pk", "vdd", 5.73, 1.62, 3),
-    "rs1": ("vss", "source1", 5.73, 1.62, 14),
+    "rs1": ("vss", "source1", 5.73, 1.62, 16),
 }
 
 # Bias resistors, drawn lengthwise in blocks: left end, right end, width um, length um
@@ -111,6 +111,7 @@ STUBS = {
     "m2": (3, 3, 4, 1.0),
     "m3": (1, 1, 1, 0.6),
     "m4": (1, 2, 1, 0.6),
+    "i1": (4, 1, 1, 1.0),
 }
 DEFAULT_STUBS = (1, 1, 1, 0.4)
 
@@ -120,9 +121,9 @@ DEFAULT_STUBS = (1, 1, 1, 0.4)
 # it and vdd's row A track, which feeds the cascodes' gates, have third metal under them.
 TRACKS = [
     ("g1", 3.0), ("vss", 4.0, "a"), ("vdd", 4.0, "a"), ("mid", 2.5),
-    ("n3", 0.6), ("d2", 0.8), ("pk", 0.8), ("pk1", 2.5), ("source1", 0.6), ("copy1", 0.6),
-    ("copy3", 0.6), ("vr", 0.6), ("t1", 0.6), ("t3", 0.6), ("d1", 2.5), ("vb1", 0.6), ("vb2", 0.6),
-    ("g3", 0.6), ("a1", 0.6), ("a3", 0.6), ("vbsf", 0.6), ("vch", 0.6), ("vcp", 0.6),
+    ("n3", 0.6), ("d2", 0.8), ("pk", 0.8), ("pk1", 2.5), ("source1", 6.0), ("copy1", 0.6),
+    ("copy3", 0.6), ("vr", 0.6), ("t1", 0.6), ("t3", 0.6), ("d1", 4.0), ("vb1", 0.6), ("vb2", 2.0),
+    ("g3", 2.0), ("a1", 0.6), ("a3", 0.6), ("vbsf", 0.6), ("vch", 0.6), ("vcp", 0.6),
     ("vgh", 0.6), ("vgp", 0.6), ("ihalf", 0.6), ("ib", 0.6), ("x1", 0.6), ("x3", 0.6),
     ("isf", 0.6), ("p1", 0.6), ("p3", 0.6), ("pf", 0.6), ("vss", 2.0, "b"), ("vdd", 4.0, "b"),
 ]
@@ -130,9 +131,12 @@ JOINT_SIDES = {"vss": "left", "vdd": "right"}   # where the two tracks of a net 
 DOUBLE_TRACKS = ("g1", "vdd")    # with third metal under their row A track where it is free
 PORT_SIDES = {
     "g1": "bottom", "s1": "bottom", "s2": "bottom", "vss": "left", "vdd": "left",
-    "d2": "right", "pk": "right", "pk1": "right", "ib": "right", "ihalf": "right", "vbsf": "right",
+    "d2": "bottom", "pk": "bottom", "pk1": "bottom", "ib": "right", "ihalf": "right", "vbsf": "right",
     "isf": "right", "vb2": "right",
 }
+# Ports on the load path, which leave the core straight down from their devices' risers
+# on fourth metal: a track along the channel to the edge would add tens of ohm to the loads.
+DROPS = ("d2", "pk", "pk1")
 
 # Sources drawn as a strap under their array on third and fourth metal, reached by each island's
 # band through the gate strip; the array's port nets come down to the bottom edge at its middle,
@@ -363,13 +367,14 @@ def mos(frame, kind, w, l, columns, gate, stubs, stub_width):
             for i, net in enumerate(nets)}
 
     # source and drain columns, vias under their own band
-    # A strapped source takes first metal along the whole finger for its low resistance; every
-    # other column keeps it under its own band, away from the gate strips and its neighbours.
+    # A strapped source, and the M1 copy's source with it, takes first metal along the whole finger
+    # for its low resistance; every other column keeps it under its own band, away from the gate
+    # strips and its neighbours.
     for j in range(1, total):
         x = col[j]
         net = columns[j - 1]
         y1, y2 = band[net]
-        reach = (0, w) if net in STRAPS else (y1, y2)
+        reach = (0, w) if net in STRAPS + ("source1",) else (y1, y2)
         frame.cuts("licon", x - 0.085, 0.09, x + 0.085, w - 0.09)
         frame.box("li", x - 0.085, 0, x + 0.085, w)
         frame.cuts("mcon", x - 0.085, reach[0] + 0.06, x + 0.085, reach[1] - 0.06)
@@ -750,6 +755,8 @@ def build(path):
                 [xr for xr in risers_b if well_x1 < xr < well_x2])
 
     route(top, track_y, max(row_a_end, row_b_end) + GAP)
+    for net in DROPS:
+        drop(top, net, rail_a - 2.0)
     top.layout.write(path)
     write_stress(top.fingers, os.path.splitext(path)[0] + ".stress.json")
     write_paths(top, track_y, os.path.splitext(path)[0] + ".paths.json")
@@ -919,6 +926,26 @@ def route(top, track_y, width):
                 alone -= (b - a) * (0.5 - math.tanh(k * (b - a) / 2) / (k * (b - a)))
             top.feeds.setdefault(net, {})["sheet"] = SHEET["met4"] / (y2 - y1) * alone / (hi - lo)
     check_stubs(top.stubs)
+
+
+def drop(top, net, edge):
+    """A net's port at the bottom edge: its row A risers joined on fourth metal just above their
+    pads, and a trunk from there straight down to the edge."""
+    risers = [stub for stub in top.stubs if stub["net"] == net and stub.get("sign", 0) > 0
+              and stub.get("layer") in ("met1", "met2")]
+    assert risers, net + ": no risers in row A to drop from"
+    x1 = min(stub["x1"] for stub in risers)
+    x2 = max(stub["x2"] for stub in risers)
+    y1 = max(stub["y"] + stub["reach"] for stub in risers) + 0.3
+    y2 = y1 + 1.5
+    for stub in risers:
+        top.box("met3", stub["x1"], stub["y"], stub["x2"], y2)
+        top.cuts("via3", stub["x1"] + 0.09, y1 + 0.09, stub["x2"] - 0.09, y2 - 0.09)
+    middle = (x1 + x2) / 2
+    t1, t2 = middle - min(TRUNK, x2 - x1) / 2, middle + min(TRUNK, x2 - x1) / 2
+    top.box("met4", x1, y1, x2, y2)
+    top.box("met4", t1, edge, t2, y2)
+    top.label("met4_label", net, middle, edge + 0.5)
 
 
 def gaps(lo, hi, blocks, margin, least):

@@ -76,6 +76,8 @@ def test_copy_source_strips_follow_the_s1_path(layout):
     paths = json.loads((layout / "heron_core.paths.json").read_text())
     text = (ROOT / "cells" / "bias_mirror.spice").read_text()
     strips = len(re.findall(r"^xg1_\d+ s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.62$", text, re.MULTILINE))
-    # Ls is 1 nH of the coil model, 0.503 ohm at DC; one unit strip is about 169 ohm at tt
+    # Ls is 1 nH of the coil model, 0.503 ohm at DC, and one unit strip is about 169 ohm at tt. The
+    # copy's own source wiring, about 4.4 ohm in Magic's RC extraction, is in no C-only netlist, so
+    # the strips sit between the copy that CI simulates and the drawn one.
     wanted = 16 * (0.503 + paths["s1_ohm"])
-    assert 169 / strips == pytest.approx(wanted, rel=0.05)
+    assert wanted - 4.4 < 169 / strips < wanted

@@ -136,3 +136,34 @@ def test_written_netlist_names_its_origin(tmp_path):
     first = target.read_text().splitlines()[0]
     assert "extracted by Magic" in first and "5 fingers in 3 instances" in first
     assert "sa and sb from the layout script" in first
+
+
+RC_LINES = [
+    ".subckt heron_core a b c vdd vss",
+    "X0 a__n1 b__n2 c vss__n3 sky130_fd_pr__nfet_01v8 ad=1.8 pd=10.72 as=0.9 ps=5.36 w=5 l=0.15",
+    "X1 c__n4 b__n5 a vss sky130_fd_pr__nfet_01v8 ad=0.9 pd=5.36 as=0.3 ps=2.5 w=5 l=0.15",
+    "X2 a b__n6 c__n7 vss sky130_fd_pr__nfet_01v8 ad=0.9 pd=5.36 as=0.9 ps=5.36 w=5 l=0.15",
+    "X3 a b c vss sky130_fd_pr__nfet_01v8 ad=0.72 pd=4.36 as=0.72 ps=4.36 w=4 l=0.15",
+    "X4 vdd b__n8 a vdd sky130_fd_pr__pfet_01v8 ad=0.72 pd=4.36 as=0.72 ps=4.36 w=4 l=0.5",
+    "Rw0 b b__n2 12.5",
+    ".ends heron_core",
+]
+
+
+def test_kept_fingers_on_sub_nodes_take_their_group_stress(tmp_path):
+    stress = merge_fingers.load_stress(write_stress(tmp_path / "stress.json", DRAWN))
+    text = merge_fingers.keep_fingers(RC_LINES, stress)
+    island = merge_fingers.equivalent_sa([(0.36, 1.38), (0.87, 0.87), (1.38, 0.36)], 0.15)
+    for name in ("X0", "X1", "X2"):
+        nodes, parameters = device(text, name)
+        assert float(parameters["sa"]) == float(parameters["sb"]) == pytest.approx(island, abs=1e-4)
+        assert "m" not in parameters
+    assert device(text, "X0")[0] == ["a__n1", "b__n2", "c", "vss__n3"]
+    assert float(device(text, "X3")[1]["sa"]) == pytest.approx(0.36)
+    assert "Rw0 b b__n2 12.5" in text
+
+
+def test_kept_fingers_that_no_drawn_transistor_has_fail(tmp_path):
+    stress = merge_fingers.load_stress(write_stress(tmp_path / "stress.json", DRAWN[:1] + DRAWN[2:]))
+    with pytest.raises(ValueError, match="no drawn fingers"):
+        merge_fingers.keep_fingers(RC_LINES, stress)

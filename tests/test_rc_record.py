@@ -72,7 +72,8 @@ def test_record_names_both_commands(runs, capsys):
     _, out, _ = run_main(*runs, capsys)
     text = " ".join(out.split())
     assert f"`{rc_record.COMMAND}`" in text
-    assert "the same command with `-D parasitics=rc -D merged=`" in text
+    assert f"the same command with `{rc_record.RC_DEFINES}`" in text
+    assert "-D core_paths=design/rc_paths.spice" in rc_record.RC_DEFINES
     assert "outside CI" in text
 
 
@@ -155,9 +156,10 @@ def test_garbled_figures_fail(runs, capsys):
 
 
 @pytest.mark.parametrize("side, netlist, message", [
-    ("c", "cells_rc.spice", "is not the merged C-only netlist (extracted by Magic, 3 resistors)"),
-    ("rc", "cells_merged.spice", "is not Magic's RC netlist (extracted by the project, 1 resistors)"),
-    ("rc", "cells_magic_c.spice", "is not Magic's RC netlist (extracted by Magic, 0 resistors)"),
+    ("c", "cells_rc.spice", "is not the merged C-only netlist (extracted by the project, 6 sub-nodes, 0 transistors without sa)"),
+    ("rc", "cells_merged.spice", "is not the RC netlist with stress (extracted by the project, 1 resistors, 0 sub-nodes"),
+    ("rc", "cells_magic_c.spice", "is not the RC netlist with stress (extracted by Magic, 0 resistors, 0 sub-nodes"),
+    ("rc", "cells_rc_unstressed.spice", "is not the RC netlist with stress (extracted by Magic, 3 resistors, 6 sub-nodes, 2 transistors without sa)"),
     ("rc", "cells_no_ends.spice", "heron_core has no .ends"),
 ])
 def test_run_on_the_wrong_netlist_fails(runs, capsys, side, netlist, message):
@@ -170,9 +172,10 @@ def test_run_on_the_wrong_netlist_fails(runs, capsys, side, netlist, message):
 
 
 @pytest.mark.parametrize("netlist, expected", [
-    ("cells_merged.spice", ("extracted by the project", 1)),
-    ("cells_rc.spice", ("extracted by Magic", 3)),
-    ("cells_magic_c.spice", ("extracted by Magic", 0)),
+    ("cells_merged.spice", ("extracted by the project", 1, 0, 0)),
+    ("cells_rc.spice", ("extracted by the project", 3, 6, 0)),
+    ("cells_rc_unstressed.spice", ("extracted by Magic", 3, 6, 2)),
+    ("cells_magic_c.spice", ("extracted by Magic", 0, 0, 2)),
 ])
 def test_only_the_resistors_of_heron_core_count(tmp_path, netlist, expected):
     # Every fixture holds a coil with a resistor after heron_core
