@@ -91,6 +91,7 @@ ff_cold (3 and 2 of 8 samples over 1 dB, the worst +1.45 dB), so heron is SIGNOF
 | Gain against code | 1.6 GHz gain against code at every corner, extracted core (`make code-sweep`) |
 | Crossings | each block's shortest bench at the crossings of the specification's ranges (`make crossings`) |
 | Mismatch of the calibration | CI's mismatch samples of the calibration bench with the rf bench on the same seeds: each sample's code, gain error, NF and density errors, and the contributors (`make mismatch`) |
+| RC extraction of the drawn core against the C-only run | the rf bench at tt and ss_hot on Magic's RC extraction of the core beside the C-only netlist that CI simulates (`make rc-record`) |
 
 ## Tools
 
@@ -127,19 +128,24 @@ bash .ci/run        # what CI runs: builds, tests, signs off every configuration
 `make test` runs the Python tests alone, `make logic` the logic's testbenches and `make flow` the
 logic's flow. `make rf` runs the rf bench at tt on the merged extraction of the core (`make merged`),
 since the rf bench probes the core's inner nets. `make zopt` renews the noise-parameter table and
-Smith chart, and `make code-sweep`, `make crossings`, `make mismatch` and `make model-records` renew
-their records in `doc/`, each naming the commit that its runs were made from. After `signoff run`
+Smith chart, and `make code-sweep`, `make crossings`, `make mismatch`, `make model-records` and
+`make rc-record` renew their records in `doc/`, each naming the commit that its runs were made from. After `signoff run`
 on both configurations, `make datasheet RUN='...'` writes the datasheet and the results above. The
 block benches (stage1, stage2_chain, replica_balance and comparator) run one at a time on the
 schematic, for example `signoff sim signoff/heron.toml replica_balance --corner ss_cold`.
 
 `make layout` draws the core into `build/gds/heron_core.gds` with the virtual environment's Python and
-its KLayout module. `signoff/heron_core.toml` checks it (DRC in Magic and KLayout, LVS, extraction) and
+its KLayout module, and writes beside it each finger's sa and sb (`heron_core.stress.json`) and its
+estimates of the g1, s1, s2 and cascode-gate paths (`heron_core.paths.json`, and the g1 and s1
+values as parameters in `heron_core.paths.spice`, which `cells/heron_lna.spice` puts in series
+with the core's ports). `signoff/heron_core.toml` checks it (DRC in Magic and KLayout, LVS, extraction) and
 holds its gain row on bench `core`, and `signoff extract signoff/heron_core.toml heron_core` gives the
 LVS match in seconds. `make merged` extracts it and writes `build/merged/heron_core.spice`, Magic's
 netlist with the fingers that share nets and size merged into groups of one kit finger
-(`design/merge_fingers.py`), which every bench that holds the core simulates and signoff checks
-against the schematic.
+(`design/merge_fingers.py`), each group with the sa and sb that carry its drawn fingers' mean
+stress, which every bench that holds the core simulates and signoff checks against the schematic.
+`make rc-record` runs the rf bench on Magic's RC extraction instead (about 11 CPU-minutes and 4 GB
+a run), outside CI.
 
 ## CI cost
 
