@@ -355,14 +355,35 @@ state of each in this tree.
        no sa, sb or sd, so the layout's stress reaches no bench (M1 +46 % at tt with the drawn
        values).
      - serious
-     - Open: islands of one finger count with the same ends, stress in the netlists.
-     - ``signoff/pending`` (review_D1).
+     - Mended. M1, M3, their copies and the replica halves are islands of 12 fingers with the same
+       ends (M1 16, M3 3, each copy one, a half five), and the copies carry 12 fingers and 45 pfet
+       units. The layout script writes each finger's sa and sb, and the merged netlist gives each
+       group the sa = sb of one finger with the group's mean stress; the replica carries the value
+       of the islands it will be drawn in. The runs with stress found three more copies out of
+       their targets' surroundings (the I_half reference at a row's end, the sink diode against
+       an unstressed M6, the M1 copy's cascode), mended as the design notes give ("Stress and
+       resistance of the drawn core").
+     - Rows m1_density and m3_density at five corners in CI on the merged netlist with stress;
+       ``tests/test_layout_stress.py`` (copies and stages share one island value, the replica and
+       the rf bench's probe carry it) and ``tests/test_merge_fingers.py``; "Mismatch of the
+       calibration" and "Crossings" at commit 074a639.
    * - D2
      - The drawn paths' resistance is in no bench (13.2 ohm from g1 to M1's gates, 12.2 ohm in s2);
        on the kit's RC extraction NF at ss_hot reads 8.08 dB.
      - serious
-     - Open: redrawn paths, their estimates in the benches, an RC record.
-     - ``signoff/pending`` (review_D2).
+     - In part. The poly of every finger is contacted at both ends, g1 is fed at the middle of M1's
+       array on two metals, s1 and s2 are straps tapped at the middle, the cascodes' gates reach vdd
+       on a wide track, and the load ports d2, pk and pk1 leave straight down from their devices.
+       The layout script estimates g1 1.39, s1 0.26, s2 0.64 and the cascodes' gates 5.1 ohm
+       (Magic's RC extraction 2.73, 0.29, 0.70 and 9.4 ohm, with the finger poly lumped at the
+       channel's middle), and the benches carry the g1 and s1 estimates. The RC record shows the
+       extraction now reading NF 3.93 dB at tt and 5.26 dB at ss_hot against the C-only 3.49 and
+       4.52 dB, gain 0.9 to 1.5 dB lower and M1's density 4 to 4.5 points higher, all outside the
+       plan's tolerances; s2 stays over its 0.5 ohm budget by its source contacts. Open
+       (``signoff/pending``, review_D2; design notes, "The RC record still misses its tolerances").
+     - ``make rc-record`` ("RC extraction of the drawn core against the C-only run", commit
+       8c15c3c); ``tests/test_layout_stress.py`` (the benches take the layout's estimates);
+       ``tests/test_path_resistance.py``; rows noise_figure and noise_figure_mismatch in CI.
    * - D3
      - At ff, 1.62 V, 85 C with resistors low the calibrated gain misses 1 dB.
      - serious
@@ -426,9 +447,10 @@ state of each in this tree.
      - In part. The step at the carry was the strobe: it came 50 ns after each trial code while the
        stage-copy loop that sets vb2 still rang, and on the merged netlists' draws it sent sample 2
        at ss_hot to code 7 (-2.40 dB). The strobe now waits 125 ns for bits 4 to 2 and 75 ns for
-       bits 1 and 0. Settled, the search shows the replica's residual at the cold corners (ss_cold
-       +0.89 dB at code 8 with Lpk at 3.6 nH) and samples up to +1.45 dB (5 of 32 over 1 dB, commit
-       24306ab): row cal_gain_error_mismatch is missed on CI's draws.
+       bits 1 and 0. Settled, the search shows the replica's residual over the corners and a spread
+       about their means: samples reached +1.45 dB (5 of 32 over 1 dB, commit 24306ab), and with
+       the layout's stress in the netlists -1.31 dB at ss_hot (2 of 32 over 1 dB, commit 074a639):
+       row cal_gain_error_mismatch is missed on CI's draws.
      - ``rtl/heron_cal_tb.sv`` (strobe timing); "Mismatch of the calibration"; ``signoff/pending``.
    * - D10
      - NF at ss_hot follows the calibrated code, and samples at code 9 reach 5 dB.
@@ -436,11 +458,53 @@ state of each in this tree.
      - Mended. With Lpk at 3.6 nH instead of 3 nH, stage 2's load rises toward the top of the band, and
        sample 2 at ss_hot (code 9) reads 4.923 dB against 5.034 dB at commit 4377367; over CI's 32
        samples NF is at most 4.923 dB (commit 24306ab). Design notes, history, "Noise figure over
-       5 dB on a sample at code 9, merged netlists". NF still follows the code, with 77 mdB of
-       margin at the lowest code that CI's draws reach.
+       5 dB on a sample at code 9, merged netlists". With the redrawn paths and Lg at 3.0 nH, CI's
+       samples at ss_hot read at most 4.772 dB at code 9 (commit 074a639); NF still follows the code.
      - "Mismatch of the calibration"; row noise_figure_mismatch in CI.
 
-The revised plan's own review (E1 to E5) is carried by D1, D2 and D5: E1 (path budgets) and E5
-(one island count, stress in the netlists) are open with D2 and D1; E2's merge of the core is done
-with D5, and its single strobed copy and decision transient in the rf bench are open with D4; E3
-(band modes) belongs to the next release; E4 was withdrawn.
+Review of the revised plan (stress, CPU, band modes)
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - 2 ohm of gate path and 1 ohm of source path cost 0.10 to 0.13 dB of NF at tt, and CI would
+       not see them.
+     - serious
+     - In part, with D2. Budgets of 1.5 ohm for g1 and 0.5 ohm for s1 and s2; the layout script's
+       estimates of g1 and s1 (1.39 and 0.26 ohm) stand in series with the core's ports in every
+       bench that holds ``heron_lna``. Together they cost about 0.18 dB of NF at tt and ss_hot
+       (rf bench with and without them, design notes, "Stress and resistance of the drawn core").
+       The RC extraction counts g1 at 2.73 ohm and misses the C-only NF by more, open with D2.
+     - Rows noise_figure, noise_figure_mismatch and s11 in CI; ``make rc-record``.
+   * - E2
+     - The CPU budget does not close by trimming the replica alone; the rf deck strobes two copies;
+       a latch's state from an operating point is arbitrary.
+     - serious
+     - The merge of the core is done with D5. The single strobed copy and the decision transient
+       in the rf bench are open with D4.
+     - ``.ci/run`` timed (README, "CI cost"); ``signoff/pending`` (review_D4).
+   * - E3
+     - With Lg in the path the best 2.4 GHz band match gives about 2.6 dB at tt.
+     - serious
+     - The band modes belong to the next release; not built.
+     - ``signoff/pending`` (review_E3).
+   * - E4
+     - A diode stack for a cascode bias needs 1.53 V at ss_cold.
+     - moderate
+     - Withdrawn with the cascode bias itself (D3).
+     - None needed.
+   * - E5
+     - Island counts that share only 4, and 7-finger replica groups against a 36-finger M3, give
+       14 to 21 % less current at equal Vgs.
+     - serious
+     - Mended with D1: one island count, 12, for M1, M3, the copies and the replica halves, and
+       stress in the netlists that the benches simulate.
+     - Rows m1_density and m3_density at five corners in CI; ``tests/test_layout_stress.py``.

@@ -4,7 +4,7 @@ Apart from the transistor columns of the first table, every figure here comes fr
 model of heron_lna (`model/heron_lna.va`). Its parameters are those that the model bench fitted on
 the extracted core
 (`signoff sim signoff/heron.toml model --corner tt,ss_hot,ss_cold,ff_cold,tt_hot_reslow`, run by
-`make model-records` at commit 24306ab, which then runs `python3 -m design.model_records`);
+`make model-records` at commit 8c15c3c, which then runs `python3 -m design.model_records`);
 the sections after the first use the fit at tt. Input power is the available power of the 50 ohm
 source.
 
@@ -16,11 +16,11 @@ two-tone figure.
 
 | corner | code | transistor gain | model gain | error | fpole | qpole | NF, transistors / model | IIP3 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 11 | 17.12 dB | 17.22 dB | +0.10 dB | 2.94 GHz | 1.00 | 3.31 / 3.26 dB | -8.9 dBm |
-| ss_hot | 11 | 16.06 dB | 16.20 dB | +0.13 dB | 2.72 GHz | 0.87 | 4.41 / 4.33 dB | -6.0 dBm |
-| ss_cold | 8 | 17.02 dB | 16.95 dB | -0.07 dB | 2.76 GHz | 0.91 | 2.95 / 2.98 dB | -9.7 dBm |
-| ff_cold | 8 | 18.65 dB | 18.55 dB | -0.10 dB | 3.09 GHz | 1.17 | 2.20 / 2.24 dB | -10.9 dBm |
-| tt_hot_reslow | 18 | 17.83 dB | 17.96 dB | +0.13 dB | 2.98 GHz | 1.17 | 3.55 / 3.48 dB | -10.1 dBm |
+| tt | 11 | 17.81 dB | 17.85 dB | +0.04 dB | 2.97 GHz | 0.91 | 3.21 / 3.18 dB | -5.4 dBm |
+| ss_hot | 11 | 16.50 dB | 16.59 dB | +0.09 dB | 2.80 GHz | 0.79 | 4.33 / 4.27 dB | 1.0 dBm |
+| ss_cold | 8 | 17.61 dB | 17.49 dB | -0.12 dB | 2.81 GHz | 0.83 | 2.85 / 2.91 dB | -5.8 dBm |
+| ff_cold | 8 | 19.61 dB | 19.45 dB | -0.16 dB | 3.08 GHz | 1.06 | 2.12 / 2.19 dB | -7.8 dBm |
+| tt_hot_reslow | 18 | 18.59 dB | 18.66 dB | +0.07 dB | 2.98 GHz | 1.05 | 3.45 / 3.42 dB | -8.9 dBm |
 
 ## Compression at 2.4 GHz
 
@@ -30,13 +30,13 @@ A single tone at 2.4 GHz is swept from -40 to 0 dBm in 1 dB steps on the model, 
 | figure | value |
 |---|---|
 | calibrated code of the fit | 11 |
-| small-signal gain at -40 dBm | 17.22 dB |
-| largest gain, at -40 dBm | 17.22 dB |
-| input P1dB | -18.7 dBm |
-| input IP3 of the same run (two tones on the model) | -8.9 dBm |
-| input IP3 from the transistors' single-tone fit | -9.0 dBm |
+| small-signal gain at -40 dBm | 17.85 dB |
+| largest gain, at -40 dBm | 17.85 dB |
+| input P1dB | -17.5 dBm |
+| input IP3 of the same run (two tones on the model) | -5.4 dBm |
+| input IP3 from the transistors' single-tone fit | -5.4 dBm |
 
-The gain falls from the smallest input on, at the saturation that the fit took from the transistors' compression at -16 dBm. The P1dB lies 9.7 dB under the intercept, against 9.6 dB for a pure cubic.
+The gain falls from the smallest input on, at the saturation that the fit took from the transistors' compression at -16 dBm. The P1dB lies 12.1 dB under the intercept, against 9.6 dB for a pure cubic.
 
 ## Calibration error over 300 mismatch samples
 
@@ -53,12 +53,12 @@ not run again. The error is taken about the model's gain at the nominal code.
 | M3's density at the searched code, rounding of 1.52 % taken out | 5.11 % sigma |
 | comparator trip | 0.25 LSB sigma |
 | M1's density against M3's | 2.78 % sigma, 2.45 dB a unit of ln density |
-| model gain at 1.6 GHz, codes 10, 11, 12 | 16.62, 17.15, 17.63 dB |
+| model gain at 1.6 GHz, codes 10, 11, 12 | 17.58, 18.10, 18.58 dB |
 
 | result | value |
 |---|---|
-| error sigma | 0.53 dB |
-| error range | -1.80 to +1.27 dB |
+| error sigma | 0.52 dB |
+| error range | -1.79 to +1.25 dB |
 | samples outside 1 dB | 22 of 300 |
 | codes | 8 to 14 |
 
