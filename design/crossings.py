@@ -8,7 +8,7 @@ signoff sim run (build/crossings).
 import sys
 from pathlib import Path
 
-from design.runlog import RunError, commit, figures
+from design.runlog import RunError, commit, core_netlist, figures
 
 CROSSINGS = {
     "ss_cold_reslow": "ss, 1.62 V, -40 C, resistors and capacitors low",
@@ -43,18 +43,7 @@ def core_source(run):
 
     The comment lines directly above .subckt heron_core name its source.
     """
-    path = Path(run) / "cells.spice"
-    if not path.is_file():
-        raise RunError(f"{path}: no such file")
-    lines = path.read_text(errors="replace").splitlines()
-    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "heron_core"]]
-    if len(starts) != 1:
-        raise RunError(f"{path}: {len(starts)} subcircuits heron_core, expected one")
-    above = []
-    for line in reversed(lines[:starts[0]]):
-        if not line.lstrip().startswith("*"):
-            break
-        above.append(line)
+    path, _, _, above = core_netlist(run)
     if any(words in line for line in above for words in EXTRACTED):
         return "extracted"
     # Another extraction is refused rather than taken for the schematic

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from design.crossings import core_source
-from design.runlog import RunError, commit, figures
+from design.runlog import RunError, commit, figures, printed
 
 # The corners and sample count of rows cal_gain_error_mismatch, power_mismatch (tt),
 # s11_mismatch and noise_figure_mismatch (ss_hot)
@@ -31,11 +31,7 @@ COMPARATOR_SAMPLES = 24
 
 def read(folder, bench, run, names):
     """The named figures of one run, each of which must be printed."""
-    printed = figures(folder / bench / run)
-    missing = [name for name in names if name not in printed]
-    if missing:
-        raise RunError(f"{folder / bench / run}: {', '.join(missing)} not printed")
-    return {name: printed[name] for name in names}
+    return printed(folder / bench / run, names)
 
 
 def runs(folder, corner):

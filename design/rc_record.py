@@ -14,7 +14,8 @@ run whose heron_core is not the netlist that it should be, is an error and no re
 import sys
 from pathlib import Path
 
-from design.runlog import RunError, commit, figures
+from design import runlog
+from design.runlog import RunError, commit, printed
 
 CORNERS = ["tt", "ss_hot"]
 
@@ -41,23 +42,12 @@ RC_DEFINES = ("-D parasitics=rc -D merged=build/rc_record/heron_core_rc.spice "
 def core_netlist(run):
     """(words above .subckt heron_core, resistors, transistor nodes that are sub-nodes, transistors
     without sa) of heron_core in the cells.spice of one run folder."""
-    path = Path(run) / "cells.spice"
-    if not path.is_file():
-        raise RunError(f"{path}: no such file")
-    lines = path.read_text(errors="replace").splitlines()
-    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "heron_core"]]
-    if len(starts) != 1:
-        raise RunError(f"{path}: {len(starts)} subcircuits heron_core, expected one")
-    above = []
-    for line in reversed(lines[:starts[0]]):
-        if not line.lstrip().startswith("*"):
-            break
-        above.append(line)
+    path, lines, start, above = runlog.core_netlist(run)
     sources = [words for words in (MERGED, MAGIC) if any(words in line for line in above)]
     if len(sources) != 1:
         raise RunError(f"{path}: heron_core says neither {MERGED!r} nor {MAGIC!r} above it")
     resistors = subnodes = unstressed = 0
-    for line in lines[starts[0] + 1:]:
+    for line in lines[start + 1:]:
         words = line.lower().split()
         if words[:1] == [".ends"]:
             break
@@ -95,13 +85,7 @@ def check_netlists(c_only, rc):
 
 def read(folder, corner):
     """The code and the compared figures of the rf bench's run at one corner, each of which must be printed."""
-    run = Path(folder) / "spec" / "rf" / corner
-    printed = figures(run)
-    names = [CODE] + [name for name, *_ in COMPARED]
-    missing = [name for name in names if name not in printed]
-    if missing:
-        raise RunError(f"{run}: {', '.join(missing)} not printed")
-    return {name: printed[name] for name in names}
+    return printed(Path(folder) / "spec" / "rf" / corner, [CODE] + [name for name, *_ in COMPARED])
 
 
 def compare(c_only, rc):

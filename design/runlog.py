@@ -36,6 +36,33 @@ def figures(folder):
     return found
 
 
+def printed(folder, names):
+    """The named figures of one run folder, each of which must have been printed."""
+    found = figures(folder)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RunError(f"{folder}: {', '.join(missing)} not printed")
+    return {name: found[name] for name in names}
+
+
+def core_netlist(run):
+    """(path, lines, index of .subckt heron_core, comment lines directly above it) of the
+    cells.spice of one run folder, which must hold heron_core once."""
+    path = Path(run) / "cells.spice"
+    if not path.is_file():
+        raise RunError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "heron_core"]]
+    if len(starts) != 1:
+        raise RunError(f"{path}: {len(starts)} subcircuits heron_core, expected one")
+    above = []
+    for line in reversed(lines[:starts[0]]):
+        if not line.lstrip().startswith("*"):
+            break
+        above.append(line)
+    return path, lines, starts[0], above
+
+
 def commit():
     """The commit that a record's runs were made from, which make passes in RECORD_COMMIT."""
     value = os.environ.get("RECORD_COMMIT", "").strip()
