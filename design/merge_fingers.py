@@ -24,6 +24,25 @@ def is_transistor(model):
     return "__nfet_" in model or "__pfet_" in model
 
 
+def transistor(line, required, refused, net=lambda node: node):
+    """(name, drain gate source body nets, parameters, group key) of a transistor line, or None for
+    any other line; net maps a node to the net that it lies on."""
+    words = line.split()
+    if not words or words[0][0] not in "xX":
+        return None
+    name, nodes, model, parameters = parse_device(line)
+    if not is_transistor(model):
+        return None
+    if len(nodes) != 4 or any(key not in parameters for key in required):
+        raise ValueError(f"cannot read transistor line: {line.strip()}")
+    if any(key in parameters for key in refused):
+        raise ValueError(f"transistor already multiplied or stressed: {line.strip()}")
+    drain, gate, source, body = nets = tuple(net(node) for node in nodes)
+    given = tuple(parameters.get(key) for key in ("sa", "sb", "sd"))
+    key = (model, gate, body, tuple(sorted((drain, source))), parameters["w"], parameters["l"], given)
+    return name, nets, parameters, key
+
+
 def load_stress(path):
     """Each drawn transistor's fingers with their sa and sb, as the layout script wrote them."""
     table = {}
@@ -59,22 +78,11 @@ def merge(lines, stress=None):
     order = []
     out = []
     for line in lines:
-        words = line.split()
-        if not words or not words[0][0] in "xX":
+        device = transistor(line, ("w", "l") + JUNCTIONS, ("m", "mult", "nf"))
+        if device is None:
             out.append(line)
             continue
-        name, nodes, model, parameters = parse_device(line)
-        if not is_transistor(model):
-            out.append(line)
-            continue
-        if len(nodes) != 4 or any(key not in parameters for key in ("w", "l") + JUNCTIONS):
-            raise ValueError(f"cannot read transistor line: {line.strip()}")
-        if any(key in parameters for key in ("m", "mult", "nf")):
-            raise ValueError(f"transistor already multiplied: {line.strip()}")
-        drain, gate, source, body = nodes
-        sides = tuple(sorted((drain, source)))
-        given = tuple(parameters.get(key) for key in ("sa", "sb", "sd"))
-        key = (model, gate, body, sides, parameters["w"], parameters["l"], given)
+        name, (drain, _, source, _), parameters, key = device
         if key not in groups:
             order.append(key)
             out.append(key)
@@ -120,22 +128,10 @@ def keep_fingers(lines, stress):
     fingers = defaultdict(list)
     parsed = []
     for line in lines:
-        words = line.split()
-        if not words or words[0][0] not in "xX":
-            parsed.append((line, None))
-            continue
-        name, nodes, model, parameters = parse_device(line)
-        if not is_transistor(model):
-            parsed.append((line, None))
-            continue
-        if len(nodes) != 4 or any(key not in parameters for key in ("w", "l")):
-            raise ValueError(f"cannot read transistor line: {line.strip()}")
-        if any(key in parameters for key in ("m", "mult", "nf", "sa", "sb")):
-            raise ValueError(f"transistor already multiplied or stressed: {line.strip()}")
-        drain, gate, source, body = (node.split("__")[0] for node in nodes)
-        key = (model, gate, body, tuple(sorted((drain, source))), parameters["w"], parameters["l"], (None,) * 3)
-        fingers[key].append(name)
-        parsed.append((line, key))
+        device = transistor(line, ("w", "l"), ("m", "mult", "nf", "sa", "sb"), lambda node: node.split("__")[0])
+        if device is not None:
+            fingers[device[3]].append(device[0])
+        parsed.append((line, device and device[3]))
     equivalents = stress_of_groups(fingers, stress)
     return [line.rstrip("\n") if key is None else f"{line.rstrip()} sa={equivalents[key]:.4f} sb={equivalents[key]:.4f}"
             for line, key in parsed]
