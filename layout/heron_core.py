@@ -142,6 +142,7 @@ DROPS = ("d2", "pk", "pk1")
 # band through the gate strip; the array's port nets come down to the bottom edge at its middle,
 # the source from the strap and the gate from its track over the islands on fourth metal.
 STRAPS = ("s1", "s2")
+FULL_COLUMNS = STRAPS + ("source1",)   # first metal along the whole finger: M1's source and its copy's
 STRAP_GAP = 1.30     # diffusion edge to the strap, clear of the far gate strip's riser pads
 STRAP_HEIGHT = 3.0
 TRUNK = 8.0          # width of a port's way down to the bottom edge
@@ -374,7 +375,7 @@ def mos(frame, kind, w, l, columns, gate, stubs, stub_width):
         x = col[j]
         net = columns[j - 1]
         y1, y2 = band[net]
-        reach = (0, w) if net in STRAPS + ("source1",) else (y1, y2)
+        reach = (0, w) if net in FULL_COLUMNS else (y1, y2)
         frame.cuts("licon", x - 0.085, 0.09, x + 0.085, w - 0.09)
         frame.box("li", x - 0.085, 0, x + 0.085, w)
         frame.cuts("mcon", x - 0.085, reach[0] + 0.06, x + 0.085, reach[1] - 0.06)
