@@ -388,7 +388,8 @@ state of each in this tree.
      - At ff, 1.62 V, 85 C with resistors low the calibrated gain misses 1 dB.
      - serious
      - Open. With Lpk at 3.6 nH it misses with resistors high as well: -1.146 dB (low) and
-       -1.046 dB (high) in "Crossings" at commit 24306ab.
+       -1.046 dB (high) in "Crossings" at commit 24306ab. A whole-circuit calibration at ff, 1.98 V,
+       85 C misses too, with resistors high and typical; no record holds that point yet.
      - "Crossings"; ``signoff/pending``.
    * - D4
      - The rf bench decides each bit with an ideal comparison at an operating point, so the
