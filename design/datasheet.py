@@ -122,7 +122,7 @@ def scope(row):
         return ""
     text = f"at {listed(row['corners'])} only"
     if "samples" in row:
-        text += f", {row['samples']} mismatch samples at each"
+        text += f", {row['samples']} mismatch samples" + (" at each" if len(row["corners"]) > 1 else "")
     return text
 
 
@@ -262,14 +262,13 @@ def greatest_power(spec_folder):
 
 def power_text(greatest):
     power, corner, code = greatest
-    return (f"greatest over the five corners {number(power)} mW, at {corner} (code {code}), "
-            "which the specification does not limit")
+    return f"at most {number(power)} mW over the five corners, at {corner} (code {code}), where no limit applies"
 
 
 def about_text(entry):
     parts = [entry["about"]]
     if entry["once"]:
-        parts.append(f"run once, since {entry['once']}")
+        parts.append(f"run once ({entry['once']})")
     elif entry["scope"]:
         parts.append(entry["scope"])
     if entry["beside"]:
@@ -493,8 +492,9 @@ def main(argv):
     head, rest = text.split(MARK_START, 1)
     _, tail = rest.split(MARK_END, 1)
     table = "\n".join([MARK_START, f"From {run}.", ""] + markdown_table(entries)
-                      + ["", f"The power row is limited at tt alone; {power_text(greatest)}, from the calibration "
-                          "runs of the same CI run.", MARK_END])
+                      + ["", "The specification limits power at typical alone. Over the five corners the "
+                          f"calibration runs of the same CI run draw at most {number(greatest[0])} mW, at "
+                          f"{greatest[1]} (code {greatest[2]}).", MARK_END])
     readme.write_text(head + table + tail)
     return 0
 

@@ -45,6 +45,7 @@ def test_scope_names_corners_and_samples():
     assert datasheet.scope({"corners": ["tt"]}) == "at tt only"
     assert datasheet.scope({"corners": ["tt", "ss_hot", "ff_cold"], "samples": 8}) == \
         "at tt, ss_hot and ff_cold only, 8 mismatch samples at each"
+    assert datasheet.scope({"corners": ["ss_hot"], "samples": 8}) == "at ss_hot only, 8 mismatch samples"
     assert datasheet.scope({}) == ""
 
 
@@ -64,7 +65,7 @@ def test_power_row_names_its_corner_in_both_tables():
 def test_a_bench_without_corners_gives_its_reason_instead():
     once = entry(name="flow_setup_slack", once="the flow times its own corners")
     assert datasheet.about_text(once) == \
-        "supply power after calibration; run once, since the flow times its own corners"
+        "supply power after calibration; run once (the flow times its own corners)"
     assert ", at tt only" not in datasheet.markdown_table([once])[2]
 
 
@@ -81,7 +82,7 @@ def test_greatest_power_over_the_five_corners(tmp_path):
     greatest = datasheet.greatest_power(tmp_path)
     assert greatest == (20.45, "tt_hot_reslow", 15)
     assert datasheet.power_text(greatest).startswith(
-        "greatest over the five corners 20.4 mW, at tt_hot_reslow (code 15)")
+        "at most 20.4 mW over the five corners, at tt_hot_reslow (code 15)")
 
 
 def test_greatest_power_needs_every_corner(tmp_path):
