@@ -126,9 +126,13 @@ def scope(row):
     return text
 
 
+def bench_of(row):
+    """The bench whose figure a row judges."""
+    return row["figure"].split(".")[0]
+
+
 def source(row):
-    figure = row["figure"]
-    return FIGURE_SOURCES.get(figure, SOURCES.get(figure.split(".")[0], "schematic"))
+    return FIGURE_SOURCES.get(row["figure"], SOURCES.get(bench_of(row), "schematic"))
 
 
 def summary(configuration, spec_folder):
@@ -156,7 +160,7 @@ def summary(configuration, spec_folder):
                 worst = (min if sense == "min" else max)(points, key=lambda point: point[1])
         entries.append({
             "name": row["name"], "about": row.get("about", ""), "limit": limit(row),
-            "scope": scope(row), "once": benches.get(row["figure"].split(".")[0], {}).get("no_corners", ""),
+            "scope": scope(row), "once": benches.get(bench_of(row), {}).get("no_corners", ""),
             "beside": "",
             "unit": row.get("unit", ""), "stretch": row.get("stretch", False),
             "least": min(numbers) if numbers else None, "greatest": max(numbers) if numbers else None,
@@ -262,7 +266,7 @@ def greatest_power(spec_folder):
 
 def power_text(greatest):
     power, corner, code = greatest
-    return f"at most {number(power)} mW over the five corners, at {corner} (code {code}), where no limit applies"
+    return f"at most {number(power)} mW over the five corners, at {corner} (code {code})"
 
 
 def about_text(entry):
@@ -474,7 +478,7 @@ def main(argv):
     except (MeasurementError, RunError, ValueError, OSError) as error:
         print(f"error: datasheet: {error}", file=sys.stderr)
         return 1
-    power[0]["beside"] = power_text(greatest)
+    power[0]["beside"] = f"{power_text(greatest)}, where no limit applies"
 
     PLOTS.mkdir(exist_ok=True)
     plot_band(curves, 0, "gain (dB)", PLOTS / "gain.png", 12, "at least")
@@ -492,9 +496,8 @@ def main(argv):
     head, rest = text.split(MARK_START, 1)
     _, tail = rest.split(MARK_END, 1)
     table = "\n".join([MARK_START, f"From {run}.", ""] + markdown_table(entries)
-                      + ["", "The specification limits power at typical alone. Over the five corners the "
-                          f"calibration runs of the same CI run draw at most {number(greatest[0])} mW, at "
-                          f"{greatest[1]} (code {greatest[2]}).", MARK_END])
+                      + ["", "The specification limits power at typical alone; the calibration runs of the "
+                          f"same CI run draw {power_text(greatest)}.", MARK_END])
     readme.write_text(head + table + tail)
     return 0
 
