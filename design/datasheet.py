@@ -496,7 +496,7 @@ def main(argv):
     head, rest = text.split(MARK_START, 1)
     _, tail = rest.split(MARK_END, 1)
     table = "\n".join([MARK_START, f"From {run}.", ""] + markdown_table(entries)
-                      + ["", "The specification limits power at typical alone; the calibration runs of the "
+                      + ["", "The specification limits power at typical alone; the calibration runs (extracted core) of the "
                           f"same CI run draw {power_text(greatest)}.", MARK_END])
     readme.write_text(head + table + tail)
     return 0
